@@ -1,0 +1,26 @@
+# meteor-lock build and test entry points
+CONFIG := signoff/meteor_lock.toml
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: test pytest signoff loop bench search clean
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# one bench at one corner while designing, e.g. make bench BENCH=vco_start CORNER=slow
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E 'loop|lock|f_avg'
+
+-include mk/search.mk
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+* whole-IP rig shared by the loop and supply benches; the deck supplies vdd_ip
+
+* LO load on its own source
+vdd_load vdd_load 0 {vdd}
+
+* reference, 1.3 GHz through 50 ohm with 50 ps edges
+vref ref_src 0 pulse(0 {vdd} 0.2n 50p 50p 334.6p 769.23p)
+rref ref_src ref 50
+
+* enable at 1 ns, static band pins
+ven en 0 pwl(0 0 1n 0 1.05n {vdd})
+vband1 band1 0 {band1*vdd}
+vband0 band0 0 {band0*vdd}
+
+xdut ref en band1 band0 out_p out_n vctrl_test vdd 0 meteor_lock
+xtank_noise out_p out_n tank_noise
+xload_p out_p vdd_load 0 lo_load
+xload_n out_n vdd_load 0 lo_load
+cpad vctrl_test 0 1p

@@ -1,0 +1,29 @@
+meteor_lock loop: whole IP from en rising with vctrl at ground
+.include ../ip/ref_buf.sp
+.include ../ip/pfd.sp
+.include ../ip/cp_core.sp
+.include ../ip/cp_amp.sp
+.include ../ip/loop_filter.sp
+.include ../ip/bias.sp
+.include ../ip/vco_core.sp
+.include ../ip/tank_inductor.sp
+.include ../ip/div_buf.sp
+.include ../ip/div2.sp
+.include ../ip/meteor_lock.sp
+.include lib/lo_load.sp
+.include lib/tank_noise.sp
+
+vdd_ip vdd 0 {vdd}
+.include lib/loop_rig.sp
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip)
+tran 5p 300n 0 5p
+write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip)
+let points = length(time)
+echo "tran_points = $&points"
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with a behavioural loop model, and simulated no circuit. A second reading of the plan added cases 14 and 15. Each case below held for the plan as it then stood. The plan was changed for each, no limit was eased, and the last column names the run that covers the case in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A DC cross-coupled complementary stack at 1.08 V and -40 C needs 1.2 to 1.46 V. The tail drops into triode and the VCO does not start, or follows VDD.
+     - blocks lock, start-up and pushing at slow
+     - Only the NMOS pair is DC cross-coupled. The PMOS pair is cross-coupled through cmim and biased through rppd, so the stack is about 0.85 V. Tail headroom at 1.055 V is a search constraint.
+     - ``vco_start`` at slow; ``tail_margin_mv`` of the VCO block bench at slow
+   * - 2
+     - An NMOS-input replica amplifier needs 0.65 V of input, and a PMOS input reaches only about 0.45 V at slow, so half the lock window has no gain and the down current is lost or doubled.
+     - blocks ripple and lock at slow
+     - The lock window sits low (0.25 V to VDD-0.58 V). The amplifier has a PMOS input pair with wells tied to sources, and leaves its rail at vctrl = 0 in the pumping-up direction.
+     - pump block bench: ``mismatch_pct`` across the window at slow and fast, ``iup_at0_ua``
+   * - 3
+     - The varactors hang 0.6 to 1.3 pF on the control node. Left out of C2, the phase margin is 39 to 47 deg.
+     - blocks phase margin
+     - C2 counts the drawn 0.3 pF plus the varactors and their network at each corner's lock point. The filter is Icp 700 uA, R1 1 kohm, C1 25 pF.
+     - model bench (not built yet, listed as pending)
+   * - 4
+     - Tuning 4% either way inside the first window needed a Kvco outside the planned 150 to 400 MHz/V.
+     - blocks phase margin
+     - Bands tune 3% either way in 2.5% steps, and the loop is designed at 600 MHz/V (400 to 800 MHz/V at lock).
+     - VCO block bench: ``f_lo_mhz``, ``f_hi_mhz`` and ``kvco_mhzv`` at each corner with its code
+   * - 5
+     - The margin holds 50 deg over about 0.3 to 1.5 times the nominal Icp times Kvco, not the 16:1 first claimed.
+     - erodes phase margin
+     - Icp (25%) and Kvco at lock (40%) get spread budgets of their own, checked per corner.
+     - model bench at all three corners (pending)
+   * - 6
+     - A constant-gm pump current falls to about 0.6 of nominal at slow and cold, and the slew alone then takes 140 ns.
+     - blocks lock time at slow
+     - The pump current is a constant-gm part plus a Vgs/R part, within 25% over the corners.
+     - bias block bench: ``ib_cp_ua`` at the three corners; ``loop`` at slow
+   * - 7
+     - While cycles slip, the detector delivers (1 - 2 t_reset / T_ref) / 2 of Icp, 0.21 to 0.37, not one half.
+     - erodes lock time
+     - The reset pulse is capped at 120 ps at slow, and the slew budget uses that average.
+     - pfd block bench: ``reset_ps`` at slow and fast
+   * - 8
+     - Centring the varactor step through a VDD-derived gate bias makes a 50 mV supply step move the frequency by 0.25 to 0.5%.
+     - blocks pushing
+     - The varactor gate bias does not depend on VDD, and pushing at slow is a search constraint.
+     - ``supply`` at every corner; ``push_mhzv`` of the VCO block bench
+   * - 9
+     - The tank's 2f0 common mode couples through the varactors into the control node, about 6.7 mV on vctrl through one resistor.
+     - blocks ripple
+     - A two-section rppd and cmim network inside vco_core attenuates 5.2 GHz by 40 dB or more, with poles at 320 MHz or above.
+     - ``loop`` ripple at every corner; ``vvar_2f0_mv`` and ``vctrl_2f0_mv`` of the VCO block bench
+   * - 10
+     - A 100 kohm test tap into the 1 pF pad draws up to 0.85 uA late in the run and adds about 1 mV of sawtooth.
+     - erodes ripple
+     - The tap is 1 Mohm or more of rhigh, and the rows read the internal loop-filter node.
+     - ``loop``: ``vctrl_v`` and ``vtest_v`` printed side by side
+   * - 11
+     - ngspice devices are silent in a transient and the tank is symmetric, so the VCO starts late from rounding noise, or never.
+     - blocks start-up, lock and lock time
+     - Every bench that runs the VCO adds the tank's 4kT/Rp as a seeded trrandom current across the tank.
+     - ``vco_start`` at every corner, and the VCO start bench without the noise source
+   * - 12
+     - A detector that leaves reset with en sees reference edges long before any fb edge, pumps vctrl to the top and starts the loop from the wrong end of the band.
+     - erodes lock time, risks the model agreement
+     - The detector stays in reset until div2 has given two fb edges after en.
+     - pfd block bench: ``release_ok``; ``loop`` from vctrl at ground
+   * - 13
+     - The 14 long runs are about 150 CPU-minutes, right at the 30-minute CI aim on 8 cores.
+     - erodes the CI budget
+     - Only the measured nodes are saved. The loop bench's step count and CPU time at tt are recorded in the README.
+     - signoff's time per bench; ``tran_points`` of ``loop``
+   * - 14
+     - A varactor gate bias made by a current into rppd carries thermal noise that moves the frequency with the whole Kvco, about -103 dBc/Hz at 1 MHz for 16 kohm, against the -110 dBc/Hz row. A tank and core ``.noise`` run never sees it.
+     - blocks phase noise
+     - The gate bias is filtered well below 1 MHz, and its resistor is bypassed until the detector is released so the filter still settles at start-up. The remaining bias noise times Kvco is printed by the VCO block bench and enters the phase-noise estimate.
+     - VCO block bench: ``pn_bias_1mhz_dbchz``
+   * - 15
+     - A gate bias from a constant-gm current into rppd falls at -40 C while the varactor threshold rises, moving the C-V step to 0.14 V, below the slow window. At fast and hot it moves above the window.
+     - blocks band coverage at slow and fast
+     - The gate bias is the Vgs of a diode-connected varactor-type NMOS plus a temperature-flat drop of about 0.37 V, so the step tracks the varactor threshold. The search bench includes this bias circuit.
+     - VCO block bench: ``f_lo_mhz`` and ``f_hi_mhz`` at every corner with its code

@@ -1,0 +1,43 @@
+* current-steering charge pump with replica node
+.subckt cp_core vctrl rep trim up upb dn dnb en ib_cp vdd vss
++ wup=120u wdn=40u wswp=24u wswn=8u lsrc=0.5u
+
+* enable
+xmenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum inverter, static signal
+xmenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* bias chain
+* every mirror device is built from the same finger (wdn/28 or wup/35) to keep the ratios exact
+* the main down source carries 80% of Icp, the trim device the rest under cp_amp control
+xmbn ib_cp ib_cp vss vss sg13_lv_nmos w={wdn/28} l={lsrc} ng=1 ; 20 uA diode, one finger
+xmbm vbp ib_cp vss vss sg13_lv_nmos w={4*wdn/28} l={lsrc} ng=4 ; 80 uA into the PMOS diode
+xmbp vbp vbp vdd vdd sg13_lv_pmos w={4*wup/35} l={lsrc} ng=4 ; 4 of the 35 up source fingers
+xmoffp vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; up source off while en is low
+xmoffn ib_cp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; down sources off while en is low
+xmrep rep en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; keeps the replica node defined while en is low
+
+* sources, always on
+xmup xu vbp vdd vdd sg13_lv_pmos w={wup} l={lsrc} ng=35 ; 700 uA with 0.2 V of headroom at slow
+xmdn xd ib_cp vss vss sg13_lv_nmos w={wdn} l={lsrc} ng=28 ; 560 uA main down source
+xmtrim xd trim vss vss sg13_lv_nmos w={7*wdn/28} l={lsrc} ng=7 ; 140 uA with trim near ib_cp
+
+* steering switches
+xmsup xu upb vctrl vdd sg13_lv_pmos w={wswp} l=0.13u ng={max(1,floor(wswp/4e-6+0.5))} ; up to vctrl
+xmsupr xu up rep vdd sg13_lv_pmos w={wswp} l=0.13u ng={max(1,floor(wswp/4e-6+0.5))} ; up to replica
+xmsdn vctrl dn xd vss sg13_lv_nmos w={wswn} l=0.13u ng={max(1,floor(wswn/4e-6+0.5))} ; down from vctrl
+xmsdnr rep dnb xd vss sg13_lv_nmos w={wswn} l=0.13u ng={max(1,floor(wswn/4e-6+0.5))} ; down from replica
+
+* The replica node is high impedance, so it would put a low pole inside the cp_amp loop. A few
+* kohm to vctrl bounds that impedance. It carries no current while the loop holds rep at vctrl,
+* and only leaks while a single up or down pulse pulls rep away.
+xrleak rep vctrl vss rppd w=1u l=15u ; about 4 kohm
+
+* wire loads
+cw_en_b en_b vss {2e-15 + 0.15e-9*(1.5e-6 + 1.0e-6)} ; wire load
+cw_ib_cp ib_cp vss {2e-15 + 0.15e-9*(wdn/28 + 4*wdn/28 + wdn + 0.5e-6)} ; wire load
+cw_vbp vbp vss {2e-15 + 0.15e-9*(4*wup/35 + 4*wdn/28 + wup + 0.5e-6)} ; wire load
+cw_xu xu vss {2e-15 + 0.15e-9*(wup + 2*wswp)} ; wire load
+cw_xd xd vss {2e-15 + 0.15e-9*(wdn + 7*wdn/28 + 2*wswn)} ; wire load
+cw_rep rep vss {2e-15 + 0.15e-9*(wswp + wswn + 0.5e-6)} ; wire load, cp_amp adds its share
+cw_trim trim vss {2e-15 + 0.15e-9*(7*wdn/28)} ; wire load, cp_amp adds its share
+.ends cp_core

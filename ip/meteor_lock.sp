@@ -1,0 +1,33 @@
+* meteor_lock: top cell, wiring only
+.subckt meteor_lock ref en band1 band0 out_p out_n vctrl_test vdd vss
+
+* reference path and detector
+xref_buf ref refc vdd vss ref_buf
+xpfd refc fb en up upb dn dnb hold vdd vss pfd
+
+* pump and filter
+CP_LINES
+xloop_filter vctrl vctrl_test en vdd vss loop_filter
+
+* bias and oscillator
+xbias en ib_tail ib_var ib_cp ib_amp vdd vss bias
+xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd vss vco_core
+xtank out_p out_n tank_inductor
+
+* feedback divider; the out_n buffer is a dummy that balances the tank load
+xdiv_buf_p out_p clk en vdd vss div_buf
+xdiv_buf_n out_n clk_dummy en vdd vss div_buf
+xdiv2 clk en fb fbb vdd vss div2
+
+* top-level wire loads, plan estimate
+cw_refc refc vss 5f
+cw_fb fb vss 5f
+cw_up up vss 4f
+cw_upb upb vss 4f
+cw_dn dn vss 4f
+cw_dnb dnb vss 4f
+cw_vctrl vctrl vss 10f
+cw_clk clk vss 4f
+cw_out_p out_p vss 10f
+cw_out_n out_n vss 10f
+.ends meteor_lock

@@ -1,0 +1,171 @@
+* phase-frequency detector with start hold
+.subckt pfd ref fb en up upb dn dnb hold vdd vss
+
+* enable
+xmenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* up flip-flop, D tied high
+* au arms while ref is low and rst is low, bu falls on the rising edge, rst_b pulls
+* bu straight back up, so the reset loop is three gates long (qu, rst_b, bu)
+xmua1 aum rst vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmua2 au ref aum vdd sg13_lv_pmos w=2u l=0.13u
+xmua3 au rst vss vss sg13_lv_nmos w=1u l=0.13u
+xmub1 bu au vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmub2 bu rst_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmub3 bu ref bum1 vss sg13_lv_nmos w=2u l=0.13u
+xmub4 bum1 au bum2 vss sg13_lv_nmos w=2u l=0.13u
+xmub5 bum2 rst_b vss vss sg13_lv_nmos w=2u l=0.13u
+xmukp bu qu vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; weak keeper for bu high while ref is low
+xmuqp qu bu vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmuqn qu bu vss vss sg13_lv_nmos w=1u l=0.13u
+
+* down flip-flop, same as up with fb as clock
+xmda1 adm rst vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmda2 ad fb adm vdd sg13_lv_pmos w=2u l=0.13u
+xmda3 ad rst vss vss sg13_lv_nmos w=1u l=0.13u
+xmdb1 bd ad vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmdb2 bd rst_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmdb3 bd fb bdm1 vss sg13_lv_nmos w=2u l=0.13u
+xmdb4 bdm1 ad bdm2 vss sg13_lv_nmos w=2u l=0.13u
+xmdb5 bdm2 rst_b vss vss sg13_lv_nmos w=2u l=0.13u
+xmdkp bd qd vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xmdqp qd bd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmdqn qd bd vss vss sg13_lv_nmos w=1u l=0.13u
+
+* reset: rst_b = nand(qu, qd), rst = nand(rst_b, run) clears the armed nodes
+* hold keeps both armed nodes cleared, so the b nodes stay high without a reset pulse
+xmr1n rst_b qu rm vss sg13_lv_nmos w=4u l=0.13u
+xmr2n rm qd vss vss sg13_lv_nmos w=4u l=0.13u
+xmr1p rst_b qu vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmr2p rst_b qd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmr3p rst rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmr4p rst run vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmr3n rst rst_b rm3 vss sg13_lv_nmos w=1u l=0.13u
+xmr4n rm3 run vss vss sg13_lv_nmos w=1u l=0.13u
+
+* output window
+* The reset loop takes longer than the wanted overlap, so the outputs are gated off by rst_b
+* after a short delay instead of waiting for the flip-flops to clear.
+xmw1p rw rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmw1n rw rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmw2p rd rw vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmw2n rd rw vss vss sg13_lv_nmos w=1u l=0.13u
+
+* up and upb
+* gu = nand(qu, rd) is split by an inverter and a transmission gate of equal delay, then both
+* halves go through equal two-stage drivers; a weak cross-coupled pair aligns the halves
+xmug1p gu qu vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmug2p gu rd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmug1n gu qu gum vss sg13_lv_nmos w=2u l=0.13u
+xmug2n gum rd vss vss sg13_lv_nmos w=2u l=0.13u
+xmus1p su1 gu vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmus1n su1 gu vss vss sg13_lv_nmos w=0.7u l=0.13u
+xmus2p gu vss su2 vdd sg13_lv_pmos w=1u l=0.13u
+xmus2n gu vdd su2 vss sg13_lv_nmos w=0.5u l=0.13u
+xmum1p mu1 su1 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmum1n mu1 su1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmum2p mu2 su2 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmum2n mu2 su2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmuk1p mu1 mu2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmuk1n mu1 mu2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmuk2p mu2 mu1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmuk2n mu2 mu1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmuf1p up mu1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmuf1n up mu1 vss vss sg13_lv_nmos w=4u l=0.13u
+xmuf2p upb mu2 vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmuf2n upb mu2 vss vss sg13_lv_nmos w=4u l=0.13u
+
+* dn and dnb, same as up
+xmdg1p gd qd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmdg2p gd rd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmdg1n gd qd gdm vss sg13_lv_nmos w=2u l=0.13u
+xmdg2n gdm rd vss vss sg13_lv_nmos w=2u l=0.13u
+xmds1p sd1 gd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmds1n sd1 gd vss vss sg13_lv_nmos w=0.7u l=0.13u
+xmds2p gd vss sd2 vdd sg13_lv_pmos w=1u l=0.13u
+xmds2n gd vdd sd2 vss sg13_lv_nmos w=0.5u l=0.13u
+xmdm1p md1 sd1 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmdm1n md1 sd1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmdm2p md2 sd2 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmdm2n md2 sd2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmdk1p md1 md2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmdk1n md1 md2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmdk2p md2 md1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmdk2n md2 md1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmdf1p dn md1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmdf1n dn md1 vss vss sg13_lv_nmos w=4u l=0.13u
+xmdf2p dnb md2 vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmdf2n dnb md2 vss vss sg13_lv_nmos w=4u l=0.13u
+
+* start counter on fb, cleared while en is low
+* stage 1 sets on the first rising fb edge, stage 2 arms only after stage 1 is set
+xms1a1 s1am en_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xms1a2 s1a fb s1am vdd sg13_lv_pmos w=0.5u l=0.13u
+xms1a3 s1a en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xms1b1 s1b s1a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xms1b2 s1b fb s1bm vss sg13_lv_nmos w=0.5u l=0.13u
+xms1b3 s1bm s1a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xms1kp s1b s1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xms1qp s1 s1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xms1qn s1 s1b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xms2a0 s2am0 s1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; arms only with stage 1 set
+xms2a1 s2am en_b s2am0 vdd sg13_lv_pmos w=0.5u l=0.13u
+xms2a2 s2a fb s2am vdd sg13_lv_pmos w=0.5u l=0.13u
+xms2a3 s2a en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xms2b1 s2b s2a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xms2b2 s2b fb s2bm vss sg13_lv_nmos w=0.5u l=0.13u
+xms2b3 s2bm s2a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xms2kp s2b s2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xms2qp s2 s2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xms2qn s2 s2b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmhop hold s2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmhon hold s2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmrunp run hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmrunn run hold vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* wire loads
+cw_en_b en_b vss 2.52f ; wire load
+cw_aum aum vss 2.6f ; wire load
+cw_rst rst vss 3.35f ; wire load
+cw_au au vss 2.9f ; wire load
+cw_bu bu vss 3.4f ; wire load
+cw_rst_b rst_b vss 5.22f ; wire load
+cw_bum1 bum1 vss 2.6f ; wire load
+cw_bum2 bum2 vss 2.6f ; wire load
+cw_qu qu vss 4f ; wire load
+cw_adm adm vss 2.6f ; wire load
+cw_ad ad vss 2.9f ; wire load
+cw_bd bd vss 3.4f ; wire load
+cw_bdm1 bdm1 vss 2.6f ; wire load
+cw_bdm2 bdm2 vss 2.6f ; wire load
+cw_qd qd vss 4f ; wire load
+cw_rm rm vss 3.2f ; wire load
+cw_run run vss 2.52f ; wire load
+cw_rm3 rm3 vss 2.3f ; wire load
+cw_rw rw vss 2.67f ; wire load
+cw_rd rd vss 3.65f ; wire load
+cw_gu gu vss 3.38f ; wire load
+cw_gum gum vss 2.6f ; wire load
+cw_su1 su1 vss 2.93f ; wire load
+cw_su2 su2 vss 2.9f ; wire load
+cw_mu1 mu1 vss 4.74f ; wire load
+cw_mu2 mu2 vss 4.74f ; wire load
+cw_gd gd vss 3.38f ; wire load
+cw_gdm gdm vss 2.6f ; wire load
+cw_sd1 sd1 vss 2.93f ; wire load
+cw_sd2 sd2 vss 2.9f ; wire load
+cw_md1 md1 vss 4.74f ; wire load
+cw_md2 md2 vss 4.74f ; wire load
+cw_s1am s1am vss 2.15f ; wire load
+cw_s1a s1a vss 2.3f ; wire load
+cw_s1b s1b vss 2.42f ; wire load
+cw_s1bm s1bm vss 2.15f ; wire load
+cw_s1 s1 vss 2.19f ; wire load
+cw_s2am0 s2am0 vss 2.15f ; wire load
+cw_s2am s2am vss 2.15f ; wire load
+cw_s2a s2a vss 2.3f ; wire load
+cw_s2b s2b vss 2.34f ; wire load
+cw_s2bm s2bm vss 2.15f ; wire load
+cw_s2 s2 vss 2.42f ; wire load
+.ends pfd
