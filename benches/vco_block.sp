@@ -7,7 +7,7 @@ meteor-lock VCO block: tuning, pushing, start-up margin, headroom and phase-nois
 * control steps inside the lock window
 .param vlo=0.25 vhi={vdd_run-0.58}
 .param vq1={vlo+0.25*(vhi-vlo)} vmid={0.5*(vlo+vhi)}
-.param tseg=2.1n t0=4.5n thold=3.5n
+.param tseg=3n t0=4.5n thold=3.5n
 .param t1={t0+tseg} t2={t0+2*tseg} t3={t0+3*tseg} t4={t0+4*tseg} t5={t0+5*tseg}
 .param tend={t0+6*tseg}
 
@@ -74,7 +74,7 @@ xchk_pd chk_pd 0 0 rppd w=1u l=40u
 set num_threads=1
 save v(out_p) v(out_n) v(vctrl) v(xvco.vvar) v(xvco.tail) i(vsup_vco) i(vsup_bias)
 + v(par_l) v(par_vdd) v(par_mid) v(par_lo) v(par_hi) v(par_q1) v(par_t0) v(par_seg) v(par_t)
-tran 5p 17.1n 0 5p
+tran 5p 22.5n 0 5p
 
 let lind = v(par_l)[0]
 let vdd_run = v(par_vdd)[0]

@@ -6,7 +6,7 @@
 .param lt=0.3u lv=0.5u wf=4u
 .param cc={wp*0.13u*1.2e-2*8} ccv={wv*lv*1.2e-2*4}
 .param cu=0.12p wsw=20u
-.param rbias_p=5e3 rgate=2e6 rnet=100 cnet=1p rtail=100e3
+.param rbias_p=5e3 rgate=2e6 rnet=250 cnet=2p rtail=100e3
 .param rflat=20e3 wd=2u nrep=40
 .param side_cc={sqrt(cc/1.5e-15)*1e-6} side_ccv={sqrt(ccv/1.5e-15)*1e-6}
 .param side_cf={sqrt(cf/1.5e-15)*1e-6} side_cnet={sqrt(cnet/1.5e-15)*1e-6}
