@@ -3,7 +3,7 @@ cp_block: charge pump up and down currents across the lock window
 .include ../ip/cp_amp.sp
 
 * search variables
-.param wup=120u wdn=40u wswp=24u wswn=8u lsrc=0.5u
+.param wup=179.5u wdn=25.5u wswp=31.3u wswn=14.6u lsrc=0.42u
 
 .csparam vddc={vdd}
 

@@ -73,17 +73,29 @@ while n < 15
   if fu > 0
     meas ac phu find loopph at=$&fu >> meas.log
   end
+  * A loop that is positive at DC, or has no gain to cross, has no margin at all.
+  * Both are scored as 0 deg so that the row fails on its figure, not on a lost measure.
+  let ph0 = loopph[0]
+  let g0 = 20*log10(loopmag[0])
+  if abs(ph0) > 90 | loopmag[0] < 1
+    echo "point $&sc $&vc no margin: dc gain $&g0 dB, dc phase $&ph0 deg" >> meas.log
+    if 0 < pm_deg
+      let pm_deg = 0
+      let ugf_mhz = 0
+      let gain_db = g0
+    end
+  else
   if fu < 0 | phu = -999
     let bad = bad + 1
   else
     let pm = 180 + phu
-    let g0 = 20*log10(loopmag[0])
     echo "point $&sc $&vc ugf $&fu pm $&pm dc gain $&g0 dB" >> meas.log
     if pm < pm_deg
       let pm_deg = pm
       let ugf_mhz = fu/1e6
       let gain_db = g0
     end
+  end
   end
   let n = n + 1
 end

@@ -1,7 +1,7 @@
 meteor-lock VCO block: tuning, pushing, start-up margin, headroom and phase-noise estimate
 
 * design variables, overridden by the sizing search
-.param wn=24u wp=48u wt=240u wv=200u cf=1.4p lind=3n
+.param wn=36u wp=96u wt=480u wv=214u cf=1.51p lind=2.7n
 .param vdd_run={vdd}
 
 * control steps inside the lock window
@@ -37,7 +37,7 @@ vsup_load vdd_load 0 {vdd_run}
 ven en 0 {vdd_run}
 vband1 band1 0 {band1*vdd_run}
 vband0 band0 0 {band0*vdd_run}
-vhold hold 0 pwl(0 {vdd_run} {thold} {vdd_run} {thold+50p} 0)
+vhold hold 0 dc 0 pwl(0 {vdd_run} {thold} {vdd_run} {thold+50p} 0)
 
 * control voltage, and the loop filter's 5.2 GHz load (R1 to ground, drawn C2) in the ripple step
 vsrc src 0 pwl(0 0 {t0} 0 {t0+10p} {vlo} {t1} {vlo} {t1+10p} {vq1} {t2} {vq1} {t2+10p} {vmid}
@@ -53,7 +53,8 @@ ikick out_n out_p pwl(0 0 100p 0 120p 5m 140p 0)
 
 * small-signal probes
 inz out_p out_n dc 0 ac 1
-bgate gate_avg 0 v=0.5*(v(xvco.vg_p)+v(xvco.vg_n))
+* The varactor C follows gate minus channel, so the gate noise is read against vvar.
+bgate gate_avg 0 v=0.5*(v(xvco.vg_p)+v(xvco.vg_n))-v(xvco.vvar)
 bpar_t par_t 0 v=temper
 vpar_l par_l 0 {lind}
 vpar_vdd par_vdd 0 {vdd_run}
@@ -84,7 +85,8 @@ let tk = v(par_t)[0] + 273.15
 let vd = v(out_p) - v(out_n)
 let fails = 0
 
-* frequency over two periods at the end of each step: lo, q1, mid, supply step, ripple, hi
+* frequency over one period at the end of each step: lo, q1, mid, supply step, ripple, hi
+* One period keeps the window inside the step for tanks down to 1.6 GHz.
 let fseg = vector(6)
 let taseg = vector(6)
 let tbseg = vector(6)
@@ -94,12 +96,12 @@ while k < 6
   let ta = -1
   let tb = -1
   meas tran ta when vd=0 rise=1 from=$&tfrom
-  meas tran tb when vd=0 rise=3 from=$&tfrom
+  meas tran tb when vd=0 rise=2 from=$&tfrom
   if (ta < 0) | (tb < 0) | (tb > t0 + (k+1)*tseg)
     let fails = fails + 1
     let fseg[k] = 0
   else
-    let fseg[k] = 2/(tb - ta)/1e6
+    let fseg[k] = 1/(tb - ta)/1e6
   end
   let taseg[k] = ta
   let tbseg[k] = tb
@@ -237,13 +239,21 @@ let ctank = 1/((2*pi*$f0v)^2*$lindv)
 let v0 = $ampv/1000
 let pn_1mhz_dbchz = 10*log10(in2/(4*ctank^2*(2*pi*1e6)^2*v0^2))
 echo "pn_1mhz_dbchz = $&pn_1mhz_dbchz"
+set pn_tank = "$&pn_1mhz_dbchz"
 
-* varactor gate bias noise at 1 MHz, through Kvco (both gates averaged)
+* varactor gate noise at 1 MHz through Kvco, every source included
+* The tank common mode at 1 MHz passes the gate coupling caps, so the pair and tail
+* noise shows up here beside the gate bias itself.
 noise v(gate_avg) ichk_hi lin 1 1e6 1e6
 let kv_hz = abs($kvv)*1e6
 let sg = onoise_spectrum^2
 let pn_bias_1mhz_dbchz = 10*log10(kv_hz^2*sg/(2*1e12))
 echo "pn_bias_1mhz_dbchz = $&pn_bias_1mhz_dbchz"
+set pn_gate = "$&pn_bias_1mhz_dbchz"
+
+* free-running estimate, tank and varactor gate noise in power
+let pn_vco_1mhz_dbchz = 10*log10(10^($pn_tank/10)+10^($pn_gate/10))
+echo "pn_vco_1mhz_dbchz = $&pn_vco_1mhz_dbchz"
 
 * control network noise at the varactors, open loop
 noise v(xvco.vvar) ichk_hi lin 1 1e6 1e6

@@ -1,6 +1,7 @@
 * current-steering charge pump with replica node
+* sizes from the surrogate search, python3 -m meteor.search --workers 5 --from-samples --write --accept-misses (search/choice.csv); missed in simulation: f_lo_mhz@tt, f_lo_mhz@slow, tail_margin_mv@slow
 .subckt cp_core vctrl rep trim up upb dn dnb en ib_cp vdd vss
-+ wup=120u wdn=40u wswp=24u wswn=8u lsrc=0.5u
++ wup=179.5u wdn=25.5u wswp=31.3u wswn=14.6u lsrc=0.42u
 
 * enable
 xmenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum inverter, static signal

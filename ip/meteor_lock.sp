@@ -6,7 +6,8 @@ xref_buf ref refc vdd vss ref_buf
 xpfd refc fb en up upb dn dnb hold vdd vss pfd
 
 * pump and filter
-CP_LINES
+xcp_core vctrl rep trim up upb dn dnb en ib_cp vdd vss cp_core
+xcp_amp rep vctrl trim en ib_amp vdd vss cp_amp
 xloop_filter vctrl vctrl_test en vdd vss loop_filter
 
 * bias and oscillator

@@ -1,22 +1,42 @@
 * complementary LC VCO core with MOS varactors and four cmim bands
+* sizes from the surrogate search, python3 -m meteor.search --workers 5 --from-samples --write --accept-misses (search/choice.csv); missed in simulation: f_lo_mhz@tt, f_lo_mhz@slow, tail_margin_mv@slow
 .subckt vco_core vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd vss
-+ wn=24u wp=48u wt=240u wv=200u cf=1p
++ wn=36u wp=96u wt=480u wv=214u cf=1.51p
 
 * fixed choices
 .param lt=0.3u lv=0.5u wf=4u
 .param cc={wp*0.13u*1.2e-2*8} ccv={wv*lv*1.2e-2*4}
 .param cu=0.12p wsw=20u
-.param rbias_p=5e3 rgate=2e6 rnet=250 cnet=2p rtail=100e3
+.param rbias_p=5e3 rgate=2e6 rnet=250 cnet=2p rtail=1.6e6
 .param rflat=20e3 wd=2u nrep=40
 .param side_cc={sqrt(cc/1.5e-15)*1e-6} side_ccv={sqrt(ccv/1.5e-15)*1e-6}
 .param side_cf={sqrt(cf/1.5e-15)*1e-6} side_cnet={sqrt(cnet/1.5e-15)*1e-6}
 .param side_cu={sqrt(cu/1.5e-15)*1e-6} side_cu2={sqrt(2*cu/1.5e-15)*1e-6}
 
-* enable and hold inverters
+* enable
 xenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xhdn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhdp hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* start window
+* The filter bypasses stay on while hold is high or for about 40 ns after en, whichever
+* ends later. Start-up edges from the divider can release the detector's hold before
+* the bias has settled, and the filters would then take microseconds to catch up.
+xrsw en en_rc vss rhigh w=0.5u l=62u ; about 200 kohm
+xcsw en_rc vss cap_cmim w=14u l=14u ; 0.3 pF, 60 ns with the resistor
+xwin en_late en_rc vss vss sg13_lv_nmos w=0.5u l=0.13u
+xwip en_late en_rc vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwan1 start_b en wmid vss sg13_lv_nmos w=1u l=0.13u
+xwan2 wmid en_late vss vss sg13_lv_nmos w=1u l=0.13u
+xwap1 start_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwap2 start_b en_late vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwon1 hold_b hold vss vss sg13_lv_nmos w=1u l=0.13u
+xwon2 hold_b start vss vss sg13_lv_nmos w=1u l=0.13u
+xwop1 hold_b hold wop vdd sg13_lv_pmos w=2u l=0.13u
+xwop2 wop start vdd vdd sg13_lv_pmos w=2u l=0.13u
+xwsn start start_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xwsp start start_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xhin bypass hold_b vss vss sg13_lv_nmos w=1u l=0.13u
+xhip bypass hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * tail mirror, 40 uA in, 2 mA out
 xmtd ib_tail ib_tail vdd vdd sg13_lv_pmos w={wt/50} l={lt} ng={max(1,floor(wt/50/wf+0.5))}
@@ -25,12 +45,19 @@ xmt tail tail_g vdd vdd sg13_lv_pmos w={wt} l={lt} ng={max(1,floor(wt/wf+0.5))}
 * tail gate filter
 * The tank common mode reaches the varactor gates through their coupling caps, so
 * tail current noise near the carrier turns into FM. The mirror and bias noise is
-* filtered at 40 kHz, and hold shorts the filter resistor for the start-up.
+* filtered at 8 kHz. While the bypass is on, a diode at 20 times the current drives the
+* filter node, so it settles within the start-up; after that it relaxes through rtf.
 xrtf ib_tail tail_g vss rhigh w=0.5u l={rtail/1470*0.46u}
-xctf vdd tail_g vdd vdd sg13_lv_pmos w=500u l=10u ng=50
+xctf vdd tail_g vdd vdd sg13_lv_pmos w=250u l=5u ng=25 ; about 12 pF
 xstf ib_tail hold_b tail_g vdd sg13_lv_pmos w=4u l=0.13u
 xmtoff ib_tail en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmtlo tail en_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* start-up replica of the tail mirror input, 800 uA while the bypass is on
+xmtr rep_t ib_var rep_s vss sg13_lv_nmos w=40u l=0.5u ng=10 ; W/L 80 times the 10 uA varactor mirror
+xmtrs rep_s bypass vss vss sg13_lv_nmos w=20u l=0.13u ng=5
+xmtdr rep_t rep_t vdd vdd sg13_lv_pmos w={wt/2.5} l={lt} ng={max(1,floor(wt/2.5/wf+0.5))} ; 20 times xmtd
+xstr rep_t hold_b tail_g vdd sg13_lv_pmos w=20u l=0.13u ng=5
 
 * cross-coupled pairs, PMOS gates AC-coupled
 xmn1 out_p out_n vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/wf+0.5))}
@@ -67,7 +94,7 @@ xcc2 vvar vss cap_cmim w=15u l=15u
 
 * varactor gate bias
 * The gate resistors filter the bias noise below 10 kHz, so their time constant is
-* tens of microseconds. While hold is high a replica at nrep times the current
+* tens of microseconds. While the bypass is on a replica at nrep times the current
 * drives the gates directly and settles them within the start-up.
 xmvi ib_var ib_var vss vss sg13_lv_nmos w=2u l=2u ng=2
 xmvm pv ib_var vss vss sg13_lv_nmos w=2u l=2u ng=2
@@ -81,9 +108,9 @@ xmvpr vgr_s pv vdd vdd sg13_lv_pmos w={nrep*8u} l=2u ng={nrep*8}
 xmvrs vgr hold_b vgr_s vdd sg13_lv_pmos w=40u l=0.13u ng=10
 xmvr vgr vgr vgs_rep vss sg13_lv_nmos w={nrep*wd} l={lv} ng={nrep}
 xrvr vgs_rep vss vss rppd w={nrep*1u} l={rflat/260*1u}
-xsvpn vg_p hold vgr vss sg13_lv_nmos w=10u l=0.13u ng=4
+xsvpn vg_p bypass vgr vss sg13_lv_nmos w=10u l=0.13u ng=4
 xsvpp vg_p hold_b vgr vdd sg13_lv_pmos w=20u l=0.13u ng=5
-xsvnn vg_n hold vgr vss sg13_lv_nmos w=10u l=0.13u ng=4
+xsvnn vg_n bypass vgr vss sg13_lv_nmos w=10u l=0.13u ng=4
 xsvnp vg_n hold_b vgr vdd sg13_lv_pmos w=20u l=0.13u ng=5
 xmvlo ib_var en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmvlr vgr hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -115,7 +142,9 @@ cw_out_p out_p vss {2f+0.15f*(2*wn+wp+0.5u)/1u} ; wire load
 cw_out_n out_n vss {2f+0.15f*(2*wn+wp+0.5u)/1u} ; wire load
 cw_tail tail vss {2f+0.15f*(wt+2*wp+1u)/1u} ; wire load
 cw_ib_tail ib_tail vss {2f+0.15f*(wt/50+5u)/1u} ; wire load
-cw_tail_g tail_g vss {2f+0.15f*(wt*1.02+504u)/1u} ; wire load
+cw_tail_g tail_g vss {2f+0.15f*(wt*1.02+274u)/1u} ; wire load
+cw_rep_t rep_t vss {2f+0.15f*(40u+wt/2.5+20u)/1u} ; wire load
+cw_rep_s rep_s vss {2f+0.15f*60u/1u} ; wire load
 cw_gp_p gp_p vss {2f+0.15f*wp/1u} ; wire load
 cw_gp_n gp_n vss {2f+0.15f*wp/1u} ; wire load
 cw_vbp vbp vss {2f+0.15f*(wt/50)/1u} ; wire load
@@ -131,7 +160,10 @@ cw_vgr_s vgr_s vss {2f+0.15f*(nrep*8u+40u)/1u} ; wire load
 cw_vgr vgr vss {2f+0.15f*(40u+nrep*wd+60.5u)/1u} ; wire load
 cw_vgs_rep vgs_rep vss {2f+0.15f*nrep*wd/1u} ; wire load
 cw_en_b en_b vss {2f+0.15f*8.5u/1u} ; wire load
-cw_hold_b hold_b vss {2f+0.15f*(43u)/1u} ; wire load
+cw_hold_b hold_b vss {2f+0.15f*(66u)/1u} ; wire load
+cw_bypass bypass vss {2f+0.15f*(38u)/1u} ; wire load
+cw_en_rc en_rc vss 2.2f ; wire load
+cw_start_b start_b vss 2.6f ; wire load
 cw_b0p b0p vss {2f+0.15f*wsw/1u} ; wire load
 cw_b0n b0n vss {2f+0.15f*wsw/1u} ; wire load
 cw_b1p b1p vss {2f+0.15f*2*wsw/1u} ; wire load

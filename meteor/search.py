@@ -355,6 +355,17 @@ def violation(config, values):
     return total
 
 
+def missed_constraints(config, simulated):
+    """Names of the constraints that a simulated point misses, as FIGURE@CORNER."""
+    missed = []
+    for rule in config.constraints:
+        for corner in rule["corners"]:
+            value = simulated[rule["figure"], corner]
+            if ("max" in rule and value > rule["max"]) or ("min" in rule and value < rule["min"]):
+                missed.append(f"{rule['figure']}@{corner}")
+    return missed
+
+
 def predict(networks, points):
     points = np.atleast_2d(points)
     return {key: network.predict(points[:, inputs]) for key, (network, inputs) in networks.items()}
@@ -430,6 +441,8 @@ def main(argv=None):
     parser.add_argument("--stop-after", choices=["samples", "networks"], help="end after this stage")
     parser.add_argument("--write", action="store_true", help="write the chosen sizes into the cells when every "
                                                               "constraint is met in simulation")
+    parser.add_argument("--accept-misses", action="store_true", help="with --write, write the sizes even when a "
+                        "constraint is missed, and name the misses beside them")
     args = parser.parse_args(argv)
     command = " ".join(["python3 -m meteor.search", *argv])
     try:
@@ -495,9 +508,13 @@ def run(args, command):
     print(f"chosen point simulated: FoM {figure_of_merit(config, simulated):.2f}, "
           f"{'every constraint met' if shortfall == 0 else f'constraints missed (violation {shortfall:.3g})'}")
     if args.write:
-        if shortfall > 0:
+        missed = missed_constraints(config, simulated)
+        if missed and not args.accept_misses:
             raise MeteorError("the chosen point misses a constraint in simulation, so no size was written")
-        write_sizes(config, point, f"{command} ({out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}/choice.csv)")
+        note = f"{command} ({out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}/choice.csv)"
+        if missed:
+            note += f"; missed in simulation: {', '.join(missed)}"
+        write_sizes(config, point, note)
     return 0
 
 

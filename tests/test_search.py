@@ -247,3 +247,13 @@ def test_project_configuration_loads():
     low = next(bench for bench in config.benches if bench.name == "vco_low")
     assert low.params["slow"]["vdd_run"] == 1.055 and low.corners == ["slow"] and low.group == "vco"
     assert len(config.runs()) == 7
+
+
+def test_missed_constraints_are_named_in_both_directions():
+    config = search.load_config(CASE)
+    met = {("vmid_mv", "tt"): 600.0, ("gsq", "tt"): 1.0, ("gsq", "slow"): 2.0}
+    assert search.missed_constraints(config, met) == []
+    missed = dict(met)
+    missed[("vmid_mv", "tt")] = 651.0
+    missed[("gsq", "slow")] = 2.5
+    assert search.missed_constraints(config, missed) == ["vmid_mv@tt", "gsq@slow"]
