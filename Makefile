@@ -3,7 +3,7 @@ CONFIG := signoff/meteor_lock.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test pytest signoff loop bench search clean
+.PHONY: test pytest signoff loop bench block search clean
 
 test: pytest signoff
 
@@ -16,6 +16,10 @@ signoff:
 # one bench at one corner while designing, e.g. make bench BENCH=vco_start CORNER=slow
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches (VCO, pump, detector), e.g. make block BENCH=vco_block CORNER=fast
+block:
+	signoff sim signoff/blocks.toml $(BENCH) --corner $(CORNER)
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E 'loop|lock|f_avg'

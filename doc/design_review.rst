@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with a behavioural loop model, and simulated no circuit. A second reading of the plan added cases 14 and 15. Each case below held for the plan as it then stood. The plan was changed for each, no limit was eased, and the last column names the run that covers the case in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with a behavioural loop model, and simulated no circuit. A second reading of the plan added cases 14 and 15. Each case below held for the plan as it then stood. The plan was changed for each, no limit was eased, and the last column names the run that covers the case in this project. The VCO, pump and detector block benches are run with ``make block`` while designing and are not part of CI. The other benches named here are rows of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A constant-gm pump current falls to about 0.6 of nominal at slow and cold, and the slew alone then takes 140 ns.
      - blocks lock time at slow
      - The pump current is a constant-gm part plus a Vgs/R part, within 25% over the corners.
-     - bias block bench: ``ib_cp_ua`` at the three corners; ``loop`` at slow
+     - ``bias_start``: ``i_cp_a_ua`` at the three corners; ``loop`` at slow
    * - 7
      - While cycles slip, the detector delivers (1 - 2 t_reset / T_ref) / 2 of Icp, 0.21 to 0.37, not one half.
      - erodes lock time
      - The reset pulse is capped at 120 ps at slow, and the slew budget uses that average.
-     - pfd block bench: ``reset_ps`` at slow and fast
+     - pfd block bench (``make block BENCH=pfd_block``, not in CI): ``reset_ps`` at slow and fast. Since the reset path was sped up it finds no in-phase pulse at tt, which stands on the pending list.
    * - 8
      - Centring the varactor step through a VDD-derived gate bias makes a 50 mV supply step move the frequency by 0.25 to 0.5%.
      - blocks pushing
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ngspice devices are silent in a transient and the tank is symmetric, so the VCO starts late from rounding noise, or never.
      - blocks start-up, lock and lock time
      - Every bench that runs the VCO adds the tank's 4kT/Rp as a seeded trrandom current across the tank.
-     - ``vco_start`` at every corner, and the VCO start bench without the noise source
+     - ``vco_start`` at every corner, whose second run without the noise source prints ``quiet_amp_mv``
    * - 12
      - A detector that leaves reset with en sees reference edges long before any fb edge, pumps vctrl to the top and starts the loop from the wrong end of the band.
      - erodes lock time, risks the model agreement

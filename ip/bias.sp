@@ -42,7 +42,7 @@ xoff5 su en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoff6 nt en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * outputs
-xotail ib_tail nt vss vss sg13_lv_nmos w={8*wf} l={lb} ng=8
+xotail ib_tail nt vss vss sg13_lv_nmos w={40*wf} l={lb} ng=40
 xoamp ib_amp nt vss vss sg13_lv_nmos w={2*wf} l={lb} ng=2
 xocpg ib_cp pg vdd vdd sg13_lv_pmos w={ncg_cp*wf} l={lb} ng=ncg_cp
 xocpv ib_cp nv vdd vdd sg13_lv_pmos w={nvr_cp*wf} l={lb} ng=nvr_cp

@@ -5,44 +5,56 @@
 xmenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* input buffers
+* Both inputs get the same two inverters, so the divider's slower edge does not skew the
+* detector against the buffered reference.
+xmbr1p refm ref vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmbr1n refm ref vss vss sg13_lv_nmos w=1u l=0.13u
+xmbr2p refi refm vdd vdd sg13_lv_pmos w=6u l=0.13u ; drives both flip-flop gates of this side
+xmbr2n refi refm vss vss sg13_lv_nmos w=3u l=0.13u
+xmbf1p fbm fb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmbf1n fbm fb vss vss sg13_lv_nmos w=1u l=0.13u
+xmbf2p fbi fbm vdd vdd sg13_lv_pmos w=6u l=0.13u ; same as the reference side
+xmbf2n fbi fbm vss vss sg13_lv_nmos w=3u l=0.13u
+
 * up flip-flop, D tied high
 * au arms while ref is low and rst is low, bu falls on the rising edge, rst_b pulls
 * bu straight back up, so the reset loop is three gates long (qu, rst_b, bu)
-xmua1 aum rst vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmua2 au ref aum vdd sg13_lv_pmos w=2u l=0.13u
-xmua3 au rst vss vss sg13_lv_nmos w=1u l=0.13u
+xmua1 aum rst vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmua2 au refi aum vdd sg13_lv_pmos w=6u l=0.13u
+xmua3 au rst vss vss sg13_lv_nmos w=2u l=0.13u
 xmub1 bu au vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmub2 bu rst_b vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmub3 bu ref bum1 vss sg13_lv_nmos w=2u l=0.13u
-xmub4 bum1 au bum2 vss sg13_lv_nmos w=2u l=0.13u
-xmub5 bum2 rst_b vss vss sg13_lv_nmos w=2u l=0.13u
-xmukp bu qu vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; weak keeper for bu high while ref is low
-xmuqp qu bu vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmuqn qu bu vss vss sg13_lv_nmos w=1u l=0.13u
+xmub2 bu rst_b vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmub3 bu refi bum1 vss sg13_lv_nmos w=4u l=0.13u
+xmub4 bum1 au bum2 vss sg13_lv_nmos w=4u l=0.13u
+xmub5 bum2 rst_b vss vss sg13_lv_nmos w=4u l=0.13u
+xmukp bu qu vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; weak keeper for bu high while refi is low
+xmuqp qu bu vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmuqn qu bu vss vss sg13_lv_nmos w=3u l=0.13u
 
 * down flip-flop, same as up with fb as clock
-xmda1 adm rst vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmda2 ad fb adm vdd sg13_lv_pmos w=2u l=0.13u
-xmda3 ad rst vss vss sg13_lv_nmos w=1u l=0.13u
+xmda1 adm rst vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmda2 ad fbi adm vdd sg13_lv_pmos w=6u l=0.13u
+xmda3 ad rst vss vss sg13_lv_nmos w=2u l=0.13u
 xmdb1 bd ad vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmdb2 bd rst_b vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmdb3 bd fb bdm1 vss sg13_lv_nmos w=2u l=0.13u
-xmdb4 bdm1 ad bdm2 vss sg13_lv_nmos w=2u l=0.13u
-xmdb5 bdm2 rst_b vss vss sg13_lv_nmos w=2u l=0.13u
+xmdb2 bd rst_b vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmdb3 bd fbi bdm1 vss sg13_lv_nmos w=4u l=0.13u
+xmdb4 bdm1 ad bdm2 vss sg13_lv_nmos w=4u l=0.13u
+xmdb5 bdm2 rst_b vss vss sg13_lv_nmos w=4u l=0.13u
 xmdkp bd qd vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xmdqp qd bd vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmdqn qd bd vss vss sg13_lv_nmos w=1u l=0.13u
+xmdqp qd bd vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmdqn qd bd vss vss sg13_lv_nmos w=3u l=0.13u
 
 * reset: rst_b = nand(qu, qd), rst = nand(rst_b, run) clears the armed nodes
 * hold keeps both armed nodes cleared, so the b nodes stay high without a reset pulse
-xmr1n rst_b qu rm vss sg13_lv_nmos w=4u l=0.13u
-xmr2n rm qd vss vss sg13_lv_nmos w=4u l=0.13u
-xmr1p rst_b qu vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmr2p rst_b qd vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmr3p rst rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmr4p rst run vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmr3n rst rst_b rm3 vss sg13_lv_nmos w=1u l=0.13u
-xmr4n rm3 run vss vss sg13_lv_nmos w=1u l=0.13u
+xmr1n rst_b qu rm vss sg13_lv_nmos w=10u l=0.13u
+xmr2n rm qd vss vss sg13_lv_nmos w=10u l=0.13u
+xmr1p rst_b qu vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmr2p rst_b qd vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmr3p rst rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmr4p rst run vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmr3n rst rst_b rm3 vss sg13_lv_nmos w=6u l=0.13u
+xmr4n rm3 run vss vss sg13_lv_nmos w=6u l=0.13u
 
 * output window
 * The reset loop takes longer than the wanted overlap, so the outputs are gated off by rst_b
@@ -101,20 +113,20 @@ xmdf2n dnb md2 vss vss sg13_lv_nmos w=4u l=0.13u
 * start counter on fb, cleared while en is low
 * stage 1 sets on the first rising fb edge, stage 2 arms only after stage 1 is set
 xms1a1 s1am en_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xms1a2 s1a fb s1am vdd sg13_lv_pmos w=0.5u l=0.13u
+xms1a2 s1a fbi s1am vdd sg13_lv_pmos w=0.5u l=0.13u
 xms1a3 s1a en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xms1b1 s1b s1a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xms1b2 s1b fb s1bm vss sg13_lv_nmos w=0.5u l=0.13u
+xms1b2 s1b fbi s1bm vss sg13_lv_nmos w=0.5u l=0.13u
 xms1b3 s1bm s1a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xms1kp s1b s1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xms1qp s1 s1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xms1qn s1 s1b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xms2a0 s2am0 s1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; arms only with stage 1 set
 xms2a1 s2am en_b s2am0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xms2a2 s2a fb s2am vdd sg13_lv_pmos w=0.5u l=0.13u
+xms2a2 s2a fbi s2am vdd sg13_lv_pmos w=0.5u l=0.13u
 xms2a3 s2a en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xms2b1 s2b s2a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xms2b2 s2b fb s2bm vss sg13_lv_nmos w=0.5u l=0.13u
+xms2b2 s2b fbi s2bm vss sg13_lv_nmos w=0.5u l=0.13u
 xms2b3 s2bm s2a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xms2kp s2b s2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xms2qp s2 s2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -126,6 +138,10 @@ xmrunn run hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * wire loads
 cw_en_b en_b vss 2.52f ; wire load
+cw_refm refm vss 3.35f ; wire load
+cw_fbm fbm vss 3.35f ; wire load
+cw_refi refi vss 3.5f ; wire load
+cw_fbi fbi vss 4.1f ; wire load
 cw_aum aum vss 2.6f ; wire load
 cw_rst rst vss 3.35f ; wire load
 cw_au au vss 2.9f ; wire load

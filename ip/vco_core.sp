@@ -7,7 +7,7 @@
 .param lt=0.3u lv=0.5u wf=4u
 .param cc={wp*0.13u*1.2e-2*8} ccv={wv*lv*1.2e-2*4}
 .param cu=0.12p wsw=20u
-.param rbias_p=5e3 rgate=2e6 rnet=250 cnet=2p rtail=1.6e6
+.param rbias_p=5e3 rgate=2e6 rnet=250 cnet=2p
 .param rflat=20e3 wd=2u nrep=40
 .param side_cc={sqrt(cc/1.5e-15)*1e-6} side_ccv={sqrt(ccv/1.5e-15)*1e-6}
 .param side_cf={sqrt(cf/1.5e-15)*1e-6} side_cnet={sqrt(cnet/1.5e-15)*1e-6}
@@ -18,9 +18,9 @@ xenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * start window
-* The filter bypasses stay on while hold is high or for about 40 ns after en, whichever
+* The gate bias bypass stays on while hold is high or for about 40 ns after en, whichever
 * ends later. Start-up edges from the divider can release the detector's hold before
-* the bias has settled, and the filters would then take microseconds to catch up.
+* the bias has settled, and the gate filter would then take microseconds to catch up.
 xrsw en en_rc vss rhigh w=0.5u l=62u ; about 200 kohm
 xcsw en_rc vss cap_cmim w=14u l=14u ; 0.3 pF, 60 ns with the resistor
 xwin en_late en_rc vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -38,26 +38,13 @@ xwsp start start_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhin bypass hold_b vss vss sg13_lv_nmos w=1u l=0.13u
 xhip bypass hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* tail mirror, 40 uA in, 2 mA out
-xmtd ib_tail ib_tail vdd vdd sg13_lv_pmos w={wt/50} l={lt} ng={max(1,floor(wt/50/wf+0.5))}
-xmt tail tail_g vdd vdd sg13_lv_pmos w={wt} l={lt} ng={max(1,floor(wt/wf+0.5))}
-
-* tail gate filter
-* The tank common mode reaches the varactor gates through their coupling caps, so
-* tail current noise near the carrier turns into FM. The mirror and bias noise is
-* filtered at 8 kHz. While the bypass is on, a diode at 20 times the current drives the
-* filter node, so it settles within the start-up; after that it relaxes through rtf.
-xrtf ib_tail tail_g vss rhigh w=0.5u l={rtail/1470*0.46u}
-xctf vdd tail_g vdd vdd sg13_lv_pmos w=250u l=5u ng=25 ; about 12 pF
-xstf ib_tail hold_b tail_g vdd sg13_lv_pmos w=4u l=0.13u
+* tail mirror, 200 uA in, 2 mA out
+* The tail gate is left unfiltered, so it follows the bias within a few ns of en.
+* Inside the loop bandwidth the loop removes the tail noise that reaches the varactors.
+xmtd ib_tail ib_tail vdd vdd sg13_lv_pmos w={wt/10} l={lt} ng={max(1,floor(wt/10/wf+0.5))}
+xmt tail ib_tail vdd vdd sg13_lv_pmos w={wt} l={lt} ng={max(1,floor(wt/wf+0.5))}
 xmtoff ib_tail en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmtlo tail en_b vss vss sg13_lv_nmos w=1u l=0.13u
-
-* start-up replica of the tail mirror input, 800 uA while the bypass is on
-xmtr rep_t ib_var rep_s vss sg13_lv_nmos w=40u l=0.5u ng=10 ; W/L 80 times the 10 uA varactor mirror
-xmtrs rep_s bypass vss vss sg13_lv_nmos w=20u l=0.13u ng=5
-xmtdr rep_t rep_t vdd vdd sg13_lv_pmos w={wt/2.5} l={lt} ng={max(1,floor(wt/2.5/wf+0.5))} ; 20 times xmtd
-xstr rep_t hold_b tail_g vdd sg13_lv_pmos w=20u l=0.13u ng=5
 
 * cross-coupled pairs, PMOS gates AC-coupled
 xmn1 out_p out_n vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/wf+0.5))}
@@ -72,7 +59,7 @@ xmlop out_p en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmlon out_n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * PMOS gate bias, 40 uA into 4 kohm
-xmbp vbp tail_g vdd vdd sg13_lv_pmos w={wt/50} l={lt} ng={max(1,floor(wt/50/wf+0.5))}
+xmbp vbp ib_tail vdd vdd sg13_lv_pmos w={wt/50} l={lt} ng={max(1,floor(wt/50/wf+0.5))}
 xrbp vbp vss vss rppd w=1u l=15u
 xcbp vbp vss cap_cmim w=25u l=25u
 
@@ -141,10 +128,7 @@ xb1rn b1n band1_b vss rppd w=0.5u l=40u
 cw_out_p out_p vss {2f+0.15f*(2*wn+wp+0.5u)/1u} ; wire load
 cw_out_n out_n vss {2f+0.15f*(2*wn+wp+0.5u)/1u} ; wire load
 cw_tail tail vss {2f+0.15f*(wt+2*wp+1u)/1u} ; wire load
-cw_ib_tail ib_tail vss {2f+0.15f*(wt/50+5u)/1u} ; wire load
-cw_tail_g tail_g vss {2f+0.15f*(wt*1.02+274u)/1u} ; wire load
-cw_rep_t rep_t vss {2f+0.15f*(40u+wt/2.5+20u)/1u} ; wire load
-cw_rep_s rep_s vss {2f+0.15f*60u/1u} ; wire load
+cw_ib_tail ib_tail vss {2f+0.15f*(wt*1.12+5u)/1u} ; wire load
 cw_gp_p gp_p vss {2f+0.15f*wp/1u} ; wire load
 cw_gp_n gp_n vss {2f+0.15f*wp/1u} ; wire load
 cw_vbp vbp vss {2f+0.15f*(wt/50)/1u} ; wire load
@@ -160,8 +144,8 @@ cw_vgr_s vgr_s vss {2f+0.15f*(nrep*8u+40u)/1u} ; wire load
 cw_vgr vgr vss {2f+0.15f*(40u+nrep*wd+60.5u)/1u} ; wire load
 cw_vgs_rep vgs_rep vss {2f+0.15f*nrep*wd/1u} ; wire load
 cw_en_b en_b vss {2f+0.15f*8.5u/1u} ; wire load
-cw_hold_b hold_b vss {2f+0.15f*(66u)/1u} ; wire load
-cw_bypass bypass vss {2f+0.15f*(38u)/1u} ; wire load
+cw_hold_b hold_b vss {2f+0.15f*(87u)/1u} ; wire load
+cw_bypass bypass vss {2f+0.15f*(22u)/1u} ; wire load
 cw_en_rc en_rc vss 2.2f ; wire load
 cw_start_b start_b vss 2.6f ; wire load
 cw_b0p b0p vss {2f+0.15f*wsw/1u} ; wire load

@@ -18,3 +18,31 @@ The VCO block bench ran its `.noise` analyses at the operating point of time zer
 ## Threads in the post scripts
 
 numpy's threaded BLAS started a thread per core inside every post script, so parallel runs fought for the cores. The package now sets one BLAS thread when it is imported.
+
+## Frequency windows too short for low-frequency samples
+
+The first search run lost two of its first six samples at tt. The VCO block bench read the frequency over two periods, and the window had to end inside the 3 ns step, so any tank below about 2.4 GHz gave no reading. The bench now reads one period, which fits tanks down to 1.6 GHz, and the search was started again from the beginning.
+
+## No feasible point in the search ranges
+
+The colony found no point that met every constraint. The tail headroom at slow stayed at 36 mV against 50 mV with wn, wp and wt at the top of their ranges, and f_lo at tt and slow stayed 4 and 21 MHz above its limit. The best point was simulated and written into the cells with the misses named beside the sizes, and the rows that depend on it stay pending.
+
+## Divider blocks
+
+- div2 divided by one. Its reset pull-up was gated by en_b, so it stayed on while running and fought stage 3. It is now gated by en, and the enable inverter is gone.
+- With a 1u/2u first stage and about 1 um TSPC devices, the buffer output swung only 0.17 to 0.90 V at slow and the output periods were three clocks long. The first stage is wider, the second lighter, and the TSPC devices are 1.5 to 3 um.
+- With only the first inverter switched by en, the clock's high phase stretched to 58% at slow and the divider failed at 3.2 GHz. Both inverters now sit on the switched supply, which gives 49 to 51%.
+- 30 kohm of rhigh in the self-bias took about 4 ns at slow to bring the input to its trip point after en. 15 kohm of rppd takes about 2 ns.
+- In an ngspice control block, `let x = a > b` is an output redirection, not a comparison. It silently gave a wrong vector and wrote a file named after b. The benches use `gt`.
+
+## Slow tail start
+
+The VCO start bench never oscillated within 50 ns. The tail mirror gate carried a 50 pF filter capacitor that the 40 uA mirror input had to pull down by 0.6 V, and when hold fell early the gate was left to settle through 100 kohm. A replica that drove the filter at 20 times the current was tried and set the tail current 30% low, because its short-channel mirror did not track the bias. The tail gate is now unfiltered, the mirror input is 200 uA, and the loop removes the extra tail noise inside its bandwidth. The varactor gate bypass now stays on for about 40 ns after en as well as while hold is high, because divider start-up edges can release hold before the bias has settled.
+
+## Replica node returned the pump charge
+
+In the loop, vctrl moved by only about 25 uA worth of current while the detector gave down pulses half the time. A pump test with ideal 300 ps down pulses delivered 86 uA instead of 273 uA. In the steering pump the unused source current went into the replica node, whose only low-impedance path was the 4 kohm resistor to vctrl, so during single-sided pulses the steered current came back into vctrl. The pump now switches its sources onto vctrl and keeps a separate replica branch, at one seventh of the current, whose up and down currents cp_amp matches through the trim input. The same test then delivered 281 uA. A version with the switches on the source side was tried and delivered only 121 uA, because the sources had to rebuild their gate-source voltage on each pulse.
+
+## Detector blind after each reset
+
+With the reference 4% off, the detector and pump gave almost no average current, so the loop did not pull in. Edges that arrived within about 330 ps of the later edge of the previous pair were lost, because the reset path and the re-arming of the flip-flops were built from minimum devices, and at 1.3 GHz that is almost half the period. The reset gates and flip-flops were widened, which moved the limit to about 300 ps. The divider's output edge was also slower than the buffered reference, so both detector inputs now pass through the same two inverters.
