@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 14
      - A varactor gate bias made by a current into rppd carries thermal noise that moves the frequency with the whole Kvco, about -103 dBc/Hz at 1 MHz for 16 kohm, against the -110 dBc/Hz row. A tank and core ``.noise`` run never sees it.
      - blocks phase noise
-     - The gate bias is filtered well below 1 MHz, and its resistor is bypassed until the detector is released so the filter still settles at start-up. The remaining bias noise times Kvco is printed by the VCO block bench and enters the phase-noise estimate.
-     - VCO block bench: ``pn_bias_1mhz_dbchz``
+     - The gate bias is filtered at about 17 kHz (2 Mohm into the gate coupling caps), and a replica at 40 times the current drives the gates while hold is high and for about 40 ns after en, so the filter still settles at start-up. The VCO block bench prints the whole gate noise (read as gate minus varactor channel) times Kvco, and adds it to the tank noise in the free-running estimate that the sizing search optimises. The phase-noise row itself waits for the model and stands on the pending list.
+     - VCO block bench: ``pn_bias_1mhz_dbchz`` and ``pn_vco_1mhz_dbchz``; model bench (pending)
    * - 15
      - A gate bias from a constant-gm current into rppd falls at -40 C while the varactor threshold rises, moving the C-V step to 0.14 V, below the slow window. At fast and hot it moves above the window.
      - blocks band coverage at slow and fast
