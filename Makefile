@@ -19,7 +19,7 @@ bench:
 
 # block benches (VCO, pump, detector), e.g. make block BENCH=vco_block CORNER=fast
 block:
-	signoff sim signoff/blocks.toml $(BENCH) --corner $(CORNER)
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E 'loop|lock|f_avg'
