@@ -1,5 +1,6 @@
 meteor_lock loop: whole IP from en rising with vctrl at ground
 .include ../ip/ref_buf.sp
+.include ../ip/amp_det.sp
 .include ../ip/pfd.sp
 .include ../ip/cp_core.sp
 .include ../ip/cp_amp.sp
@@ -19,9 +20,9 @@ vdd_ip vdd 0 {vdd}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip)
+save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
 tran 5p 300n 0 5p
-write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip)
+write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
 let points = length(time)
 echo "tran_points = $&points"
 rusage totaltime

@@ -1,5 +1,6 @@
 meteor_lock supply: whole IP locked, then a 50 mV 10 MHz square on VDD
 .include ../ip/ref_buf.sp
+.include ../ip/amp_det.sp
 .include ../ip/pfd.sp
 .include ../ip/cp_core.sp
 .include ../ip/cp_amp.sp

@@ -1,19 +1,22 @@
-meteor-lock VCO block: tuning, pushing, start-up margin, headroom and phase-noise estimate
+meteor-lock VCO block: bypass landing, tuning curve, pushing, start-up margin, headroom and phase-noise estimate
 
 * design variables, overridden by the sizing search
-.param wn=36u wp=96u wt=480u wv=214u cf=1.51p lind=2.7n
+.param wn=36u wp=96u wt=480u wv=310u cf=1.31p lind=2.7n
 .param vdd_run={vdd}
 
-* control steps inside the lock window
+* control points: ground, the lock window's floor, quarter, middle, three quarters, top
 .param vlo=0.25 vhi={vdd_run-0.58}
-.param vq1={vlo+0.25*(vhi-vlo)} vmid={0.5*(vlo+vhi)}
-.param tseg=3n t0=4.5n thold=3.5n
-.param t1={t0+tseg} t2={t0+2*tseg} t3={t0+3*tseg} t4={t0+4*tseg} t5={t0+5*tseg}
-.param tend={t0+6*tseg}
+.param vq1={vlo+0.25*(vhi-vlo)} vmid={0.5*(vlo+vhi)} vq3={vlo+0.75*(vhi-vlo)}
+* run A: en at 1 ns, hold falls 25 ns later (the middle of the 10 to 40 ns that the loop
+* takes), and the core's own start window ends about 40 ns after en
+.param ten=1n thold={ten+25n}
 
 .include ../ip/bias.sp
 .include ../ip/vco_core.sp
 .include ../ip/tank_inductor.sp
+.include ../ip/amp_det.sp
+.include ../ip/div_buf.sp
+.include ../ip/div2.sp
 .include lib/lo_load.sp
 .include lib/tank_noise.sp
 
@@ -22,6 +25,23 @@ xbias en ib_tail ib_var ib_cp ib_amp vdd_bias 0 bias
 xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd_vco 0 vco_core
 + wn={wn} wp={wp} wt={wt} wv={wv} cf={cf}
 xtank out_p out_n tank_inductor l={lind}
+
+* the loop's tank loads, as in ip/meteor_lock.sp and benches/lib/loop_rig.sp
+* amplitude detector, both divider buffers (out_p's into the 4 fF clock wire and div2,
+* out_n's the dummy), the top-level 10 fF wires, the LO loads on their own supply, and the
+* tank noise. In run A the buffers and div2 are enabled by the detector, as in the loop;
+* in runs B they are on from the start, as in a locked loop.
+xamp_det out_p out_n en alive vdd_aux 0 amp_det
+cw_alive alive 0 8f
+bdben dben 0 v=v(dsel)*v(alive)+(1-v(dsel))*v(vdd_aux)
+vdsel dsel 0 dc 1
+xdiv_buf_p out_p clk dben vdd_aux 0 div_buf
+xdiv_buf_n out_n clk_dummy dben vdd_aux 0 div_buf
+xdiv2 clk dben fb fbb vdd_aux 0 div2
+cw_clk clk 0 4f
+cw_fb fb 0 5f
+cw_out_p out_p 0 10f
+cw_out_n out_n 0 10f
 xloadp out_p vdd_load 0 lo_load
 xloadn out_n vdd_load 0 lo_load
 xnoise out_p out_n tank_noise
@@ -30,40 +50,39 @@ xnoise out_p out_n tank_noise
 xcpin ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
 xampin ib_amp ib_amp vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u
 
-* supplies, with the 50 mV step at the mid point
-vsup_vco vdd_vco 0 pwl(0 {vdd_run} {t3} {vdd_run} {t3+50p} {vdd_run+0.05} {t4} {vdd_run+0.05} {t4+50p} {vdd_run})
-vsup_bias vdd_bias 0 pwl(0 {vdd_run} {t3} {vdd_run} {t3+50p} {vdd_run+0.05} {t4} {vdd_run+0.05} {t4+50p} {vdd_run})
+* supplies, all from the same level; the 50 mV step of the pushing run is set from the
+* control block. The core, the bias and the tank's other loads are fed apart for power.
+vsup_vco vdd_vco 0 dc {vdd_run} pwl(0 {vdd_run} 1 {vdd_run})
+vsup_bias vdd_bias 0 dc {vdd_run} pwl(0 {vdd_run} 1 {vdd_run})
+vsup_aux vdd_aux 0 dc {vdd_run} pwl(0 {vdd_run} 1 {vdd_run})
 vsup_load vdd_load 0 {vdd_run}
-ven en 0 {vdd_run}
+ven en 0 dc {vdd_run} pwl(0 0 {ten} 0 {ten+50p} {vdd_run})
+vhold hold 0 dc 0 pwl(0 {vdd_run} {thold} {vdd_run} {thold+50p} 0)
 vband1 band1 0 {band1*vdd_run}
 vband0 band0 0 {band0*vdd_run}
-vhold hold 0 dc 0 pwl(0 {vdd_run} {thold} {vdd_run} {thold+50p} 0)
 
-* control voltage, and the loop filter's 5.2 GHz load (R1 to ground, drawn C2) in the ripple step
-vsrc src 0 pwl(0 0 {t0} 0 {t0+10p} {vlo} {t1} {vlo} {t1+10p} {vq1} {t2} {vq1} {t2+10p} {vmid}
-+ {t5} {vmid} {t5+10p} {vhi} {tend} {vhi})
-vsw swc 0 pwl(0 1 {t4} 1 {t4+10p} 0 {t5} 0 {t5+10p} 1)
-sdrive src vctrl swc 0 swdrive
-.model swdrive sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
-rfilter src vctrl 1k
-cfilter vctrl 0 0.3p
+* control voltage through the loop filter's R1, with the drawn C2 on vctrl
+vsrc src 0 dc {vmid}
+rfilter src vctrl 450
+cfilter vctrl 0 2p
 
-* start kick, so that the tuning steps do not wait for the tank noise
+* a kick for runs B, which start from a balanced operating point
 ikick out_n out_p pwl(0 0 100p 0 120p 5m 140p 0)
 
-* small-signal probes
+* probes
 inz out_p out_n dc 0 ac 1
+bvg vg 0 v=0.5*(v(xvco.vg_p)+v(xvco.vg_n))
 * The varactor C follows gate minus channel, so the gate noise is read against vvar.
 bgate gate_avg 0 v=0.5*(v(xvco.vg_p)+v(xvco.vg_n))-v(xvco.vvar)
 bpar_t par_t 0 v=temper
 vpar_l par_l 0 {lind}
 vpar_vdd par_vdd 0 {vdd_run}
-vpar_mid par_mid 0 {vmid}
 vpar_lo par_lo 0 {vlo}
-vpar_hi par_hi 0 {vhi}
 vpar_q1 par_q1 0 {vq1}
-vpar_t0 par_t0 0 {t0}
-vpar_seg par_seg 0 {tseg}
+vpar_mid par_mid 0 {vmid}
+vpar_q3 par_q3 0 {vq3}
+vpar_hi par_hi 0 {vhi}
+vpar_ten par_ten 0 {ten}
 
 * resistor noise check
 ichk_hi 0 chk_hi dc 0 ac 1
@@ -73,61 +92,199 @@ xchk_pd chk_pd 0 0 rppd w=1u l=40u
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(vctrl) v(xvco.vvar) v(xvco.tail) i(vsup_vco) i(vsup_bias)
-+ v(par_l) v(par_vdd) v(par_mid) v(par_lo) v(par_hi) v(par_q1) v(par_t0) v(par_seg) v(par_t)
-tran 5p 22.5n 0 5p
 
-let lind = v(par_l)[0]
-let vdd_run = v(par_vdd)[0]
-let t0 = v(par_t0)[0]
-let tseg = v(par_seg)[0]
-let tk = v(par_t)[0] + 273.15
-let vd = v(out_p) - v(out_n)
+* ---- settled operating point at the middle of the window: hold low, filters in place ----
+* These are the values that the gate bias bypass must land on in run A.
+op
+let lind = v(par_l)
+let vdd_run = v(par_vdd)
+let ten = v(par_ten)
+let tk = v(par_t) + 273.15
+let vhalf = vdd_run/2
+let vddh = vdd_run + 0.05
+let vg_op = v(vg)
+let tailg_op = v(ib_tail)
+set lindv = "$&lind"
+set vddv = "$&vdd_run"
+set vddhv = "$&vddh"
+set vhalfv = "$&vhalf"
+set tenv = "$&ten"
+set tkv = "$&tk"
+set vgopv = "$&vg_op"
+set tailopv = "$&tailg_op"
+setplot const
 let fails = 0
+let vstep = vector(6)
+let fstep = vector(6)
+let vstep[0] = 0
+let vstep[1] = op1.v(par_lo)
+let vstep[2] = op1.v(par_q1)
+let vstep[3] = op1.v(par_mid)
+let vstep[4] = op1.v(par_q3)
+let vstep[5] = op1.v(par_hi)
+let vm = vstep[3]
+set vmv = "$&vm"
 
-* frequency over one period at the end of each step: lo, q1, mid, supply step, ripple, hi
-* One period keeps the window inside the step for tanks down to 1.6 GHz.
-let fseg = vector(6)
-let taseg = vector(6)
-let tbseg = vector(6)
+* ---- run A: from en, as in the loop, to the release of the gate bias bypass ----
+alter @vdsel[dc] = 1
+alter @ikick[pwl] = [ 0 0 1e-9 0 ]
+save v(out_p) v(out_n) v(vg) v(ib_tail) v(xvco.bypass) v(alive) v(vctrl) v(xvco.vvar) v(xvco.tail) i(vsup_vco) i(vsup_bias)
+tran 5p 57n 0 5p
+let vd = v(out_p) - v(out_n)
+let t_rel = -1
+meas tran t_rel when v(xvco.bypass)=$vhalfv fall=1
+let t_alive = -1
+meas tran t_alive when v(alive)=$vhalfv rise=1
+if (t_rel < 0) | (t_alive < 0)
+  echo "error: run A found no release or no alive"
+  let fails = fails + 1
+  let t_rel = 55n
+end
+* means over the two tank periods before the release, so the tank ripple averages out
+let tfrom = t_rel - 1.5n
+let ta = -1
+let tb = -1
+meas tran ta when vd=0 rise=1 from=$&tfrom
+meas tran tb when vd=0 rise=3 from=$&tfrom
+if (ta < 0) | (tb < 0)
+  echo "error: run A found no tank edges before the release"
+  let fails = fails + 1
+  let ta = t_rel - 1n
+  let tb = t_rel
+end
+meas tran vg_rel avg v(vg) from=$&ta to=$&tb
+meas tran tailg_rel avg v(ib_tail) from=$&ta to=$&tb
+meas tran amp_pre max vd from=$&ta to=$&tb
+let f_pre_mhz = 2/(tb - ta)/1e6
+let amp_pre_mv = amp_pre*1000
+* frequency 6 ns after the release, over two periods
+let tfrom = t_rel + 6n
+let ta = -1
+let tb = -1
+let f_post_mhz = 0
+let amp_post_mv = 0
+meas tran ta when vd=0 rise=1 from=$&tfrom
+meas tran tb when vd=0 rise=3 from=$&tfrom
+if (ta < 0) | (tb < 0)
+  echo "error: run A found no tank edges after the release"
+  let fails = fails + 1
+else
+  let f_post_mhz = 2/(tb - ta)/1e6
+  meas tran amp_post max vd from=$&ta to=$&tb
+  let amp_post_mv = amp_post*1000
+end
+let t_rel_ns = (t_rel - $tenv)*1e9
+let t_alive_ns = (t_alive - $tenv)*1e9
+let dvg_mv = (vg_rel - $vgopv)*1000
+let dtail_mv = (tailg_rel - $tailopv)*1000
+echo "t_alive_ns = $&t_alive_ns"
+echo "t_release_ns = $&t_rel_ns"
+echo "vg_release_v = $&vg_rel"
+echo "vg_op_v = $vgopv"
+echo "dvg_release_mv = $&dvg_mv"
+echo "tailgate_release_v = $&tailg_rel"
+echo "tailgate_op_v = $tailopv"
+echo "dtailgate_release_mv = $&dtail_mv"
+echo "f_release_pre_mhz = $&f_pre_mhz"
+echo "f_release_post_mhz = $&f_post_mhz"
+echo "amp_release_pre_mv = $&amp_pre_mv"
+echo "amp_release_post_mv = $&amp_post_mv"
+
+* ---- runs B: tuning curve at each control voltage, with the gates where the loop has them ----
+* Each run starts from the operating point with the bypass on (hold high), so that the gates
+* sit at the filtered value while the tank starts; the tank's common mode moves by tens of
+* mV as it swings, and on AC-coupled gates that offset would otherwise stay for microseconds.
+* The gate bias driver slews about 10 mV/ns through its output switches, so hold falls at
+* 22 ns and the frequency is read from 28.5 ns, after the release.
+alter @ven[pwl] = [ 0 $vddv 1e-9 $vddv ]
+alter @vhold[pwl] = [ 0 $vddv 22e-9 $vddv 22.05e-9 0 ]
+alter @vdsel[dc] = 0
+alter @ikick[pwl] = [ 0 0 100p 0 120p 5m 140p 0 ]
+setplot const
 let k = 0
 while k < 6
-  let tfrom = t0 + (k+1)*tseg - 1.25n
+  let vk = vstep[k]
+  set vkv = "$&vk"
+  alter @vsrc[dc] = $vkv
+  if k eq 3
+    * pushing: 50 mV supply step at 30 ns, read 2.5 ns later
+    alter @vsup_vco[pwl] = [ 0 $vddv 30e-9 $vddv 30.05e-9 $vddhv 40e-9 $vddhv ]
+    alter @vsup_bias[pwl] = [ 0 $vddv 30e-9 $vddv 30.05e-9 $vddhv 40e-9 $vddhv ]
+    alter @vsup_aux[pwl] = [ 0 $vddv 30e-9 $vddv 30.05e-9 $vddhv 40e-9 $vddhv ]
+    tran 5p 33.6n 0 5p
+    alter @vsup_vco[pwl] = [ 0 $vddv 1 $vddv ]
+    alter @vsup_bias[pwl] = [ 0 $vddv 1 $vddv ]
+    alter @vsup_aux[pwl] = [ 0 $vddv 1 $vddv ]
+  else
+    tran 5p 30n 0 5p
+  end
+  let vd = v(out_p) - v(out_n)
   let ta = -1
   let tb = -1
-  meas tran ta when vd=0 rise=1 from=$&tfrom
-  meas tran tb when vd=0 rise=2 from=$&tfrom
-  if (ta < 0) | (tb < 0) | (tb > t0 + (k+1)*tseg)
+  meas tran ta when vd=0 rise=1 from=28.5n
+  meas tran tb when vd=0 rise=3 from=28.5n
+  if (ta < 0) | (tb < 0) | (tb > 30n)
     let fails = fails + 1
-    let fseg[k] = 0
+    let fstep[k] = 0
   else
-    let fseg[k] = 1/(tb - ta)/1e6
+    let fstep[k] = 2/(tb - ta)/1e6
   end
-  let taseg[k] = ta
-  let tbseg[k] = tb
+  if k eq 3
+    meas tran vdmax max vd from=$&ta to=$&tb
+    meas tran vdmin min vd from=$&ta to=$&tb
+    let amp_mv = (vdmax - vdmin)/2*1000
+    set ampv = "$&amp_mv"
+    meas tran ivco avg i(vsup_vco) from=$&ta to=$&tb
+    meas tran ibias avg i(vsup_bias) from=$&ta to=$&tb
+    meas tran vtail avg v(xvco.tail) from=$&ta to=$&tb
+    set vtailv = "$&vtail"
+    let p_bias_mw = -ibias*$vddv*1000
+    * the VCO's share of the bias is its two outputs, 50 of the 80 uA
+    let p_vco_mw = -ivco*$vddv*1000 + p_bias_mw*50/80
+    set pvcov = "$&p_vco_mw"
+    set pbiasv = "$&p_bias_mw"
+    * 5.2 GHz on the varactor node and on vctrl over the same two periods
+    let w2 = 2*2*pi/(tb - ta)*2
+    let span = tb - ta
+    let xc = v(xvco.vvar)*cos(w2*time)
+    let xs = v(xvco.vvar)*sin(w2*time)
+    let yc = v(vctrl)*cos(w2*time)
+    let ys = v(vctrl)*sin(w2*time)
+    meas tran ixc integ xc from=$&ta to=$&tb
+    meas tran ixs integ xs from=$&ta to=$&tb
+    meas tran iyc integ yc from=$&ta to=$&tb
+    meas tran iys integ ys from=$&ta to=$&tb
+    let vvar_2f0_mv = 2/span*sqrt(ixc^2 + ixs^2)*1000
+    let vctrl_2f0_mv = 2/span*sqrt(iyc^2 + iys^2)*1000
+    set v2f0v = "$&vvar_2f0_mv"
+    set c2f0v = "$&vctrl_2f0_mv"
+    let tc = -1
+    let td = -1
+    meas tran tc when vd=0 rise=1 from=32.5n
+    meas tran td when vd=0 rise=3 from=32.5n
+    let push_mhzv = 0
+    if (tc < 0) | (td < 0) | (td > 33.6n)
+      let fails = fails + 1
+    else
+      let push_mhzv = abs(2/(td - tc)/1e6 - fstep[3])/0.05
+    end
+    set pushv = "$&push_mhzv"
+  end
   let k = k + 1
 end
-let vstep = vector(4)
-let fstep = vector(4)
-let vstep[0] = v(par_lo)[0]
-let vstep[1] = v(par_q1)[0]
-let vstep[2] = v(par_mid)[0]
-let vstep[3] = v(par_hi)[0]
-let fstep[0] = fseg[0]
-let fstep[1] = fseg[1]
-let fstep[2] = fseg[2]
-let fstep[3] = fseg[5]
-let f_lo_mhz = fseg[0]
-let f_q1_mhz = fseg[1]
-let f_mid_mhz = fseg[2]
-let f_hi_mhz = fseg[5]
-let push_mhzv = abs(fseg[3] - fseg[2])/0.05
+setplot const
+let f_0_mhz = fstep[0]
+let f_lo_mhz = fstep[1]
+let f_q1_mhz = fstep[2]
+let f_mid_mhz = fstep[3]
+let f_q3_mhz = fstep[4]
+let f_hi_mhz = fstep[5]
 
-* lock point and gain, by linear interpolation between the steps
+* lock point and gain, by linear interpolation inside the window
 let v_lock = -1
 let kvco_mhzv = 0
-let k = 0
-while k < 3
+let k = 1
+while k < 5
   if (v_lock < 0) & (fstep[k] <= 2600) & (fstep[k+1] > 2600)
     let v_lock = vstep[k] + (2600 - fstep[k])*(vstep[k+1] - vstep[k])/(fstep[k+1] - fstep[k])
     let kvco_mhzv = (fstep[k+1] - fstep[k])/(vstep[k+1] - vstep[k])
@@ -135,74 +292,46 @@ while k < 3
   let k = k + 1
 end
 if v_lock < 0
-  let kvco_mhzv = (fstep[2] - fstep[1])/(vstep[2] - vstep[1])
+  let kvco_mhzv = (fstep[3] - fstep[2])/(vstep[3] - vstep[2])
 end
 let band_ok = 0
-if (f_lo_mhz <= 2522) & (f_hi_mhz >= 2678)
+if (f_lo_mhz <= 2522) & (f_hi_mhz >= 2678) & (f_0_mhz <= 2548)
   let band_ok = 1
 end
-
-* amplitude, power and tail level at the mid point
-let ta = taseg[2]
-let tb = tbseg[2]
-meas tran vdmax max vd from=$&ta to=$&tb
-meas tran vdmin min vd from=$&ta to=$&tb
-let amp_mv = (vdmax - vdmin)/2*1000
-meas tran ivco avg i(vsup_vco) from=$&ta to=$&tb
-meas tran ibias avg i(vsup_bias) from=$&ta to=$&tb
-meas tran vtail avg v(xvco.tail) from=$&ta to=$&tb
-let p_bias_mw = -ibias*vdd_run*1000
-* the VCO's share of the bias is its two outputs, 50 of the 80 uA
-let p_vco_mw = -ivco*vdd_run*1000 + p_bias_mw*50/80
-
-* 5.2 GHz on the varactor node and on vctrl, over two periods of the ripple step
-let ta = taseg[4]
-let tb = tbseg[4]
-let w2 = 2*2*pi*fseg[4]*1e6
-let span = tb - ta
-let xc = v(xvco.vvar)*cos(w2*time)
-let xs = v(xvco.vvar)*sin(w2*time)
-let yc = v(vctrl)*cos(w2*time)
-let ys = v(vctrl)*sin(w2*time)
-meas tran ixc integ xc from=$&ta to=$&tb
-meas tran ixs integ xs from=$&ta to=$&tb
-meas tran iyc integ yc from=$&ta to=$&tb
-meas tran iys integ ys from=$&ta to=$&tb
-let vvar_2f0_mv = 2/span*sqrt(ixc^2 + ixs^2)*1000
-let vctrl_2f0_mv = 2/span*sqrt(iyc^2 + iys^2)*1000
-let f0 = fseg[2]*1e6
-
-if fails > 0
-  echo "error: $&fails frequency measures found no edges"
+let k = 0
+while k < 6
+  let vk = vstep[k]
+  let fk = fstep[k]
+  echo "tuning: vctrl $&vk V, f $&fk MHz"
+  let k = k + 1
 end
+if fails > 0
+  echo "error: $&fails measures found no edges"
+end
+echo "f_0_mhz = $&f_0_mhz"
 echo "f_lo_mhz = $&f_lo_mhz"
 echo "f_q1_mhz = $&f_q1_mhz"
 echo "f_mid_mhz = $&f_mid_mhz"
+echo "f_q3_mhz = $&f_q3_mhz"
 echo "f_hi_mhz = $&f_hi_mhz"
 echo "v_lock = $&v_lock"
 echo "kvco_mhzv = $&kvco_mhzv"
 echo "band_ok = $&band_ok"
-echo "push_mhzv = $&push_mhzv"
-echo "amp_mv = $&amp_mv"
-echo "p_vco_mw = $&p_vco_mw"
-echo "p_bias_mw = $&p_bias_mw"
-echo "vvar_2f0_mv = $&vvar_2f0_mv"
-echo "vctrl_2f0_mv = $&vctrl_2f0_mv"
+echo "push_mhzv = $pushv"
+echo "amp_mv = $ampv"
+echo "p_vco_mw = $pvcov"
+echo "p_bias_mw = $pbiasv"
+echo "vvar_2f0_mv = $v2f0v"
+echo "vctrl_2f0_mv = $c2f0v"
 echo "meas_failures = $&fails"
+let f0 = fstep[3]*1e6
 set f0v = "$&f0"
-set lindv = "$&lind"
-set ampv = "$&amp_mv"
 set kvv = "$&kvco_mhzv"
-set vtailv = "$&vtail"
-set vddv = "$&vdd_run"
-set tkv = "$&tk"
-let vm = vstep[2]
-set vmv = "$&vm"
 
 * operating point with hold released, at the mid point and nominal supply
 save all
+alter @vsrc[dc] = $vmv
 alter @vhold[pwl] = [ 0 0 1e-9 0 ]
-alter @vsrc[pwl] = [ 0 $vmv 1e-9 $vmv ]
 op
 let gmn = @n.xvco.xmn1.nsg13_lv_nmos[gm]
 let gdsn = @n.xvco.xmn1.nsg13_lv_nmos[gds]

@@ -87,3 +87,93 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - blocks band coverage at slow and fast
      - The gate bias is the Vgs of a diode-connected varactor-type NMOS plus a temperature-flat drop of about 0.37 V, so the step tracks the varactor threshold. The search bench includes this bias circuit.
      - VCO block bench: ``f_lo_mhz`` and ``f_hi_mhz`` at every corner with its code
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed as a design review would, reading every netlist, bench and configuration and the loop waveforms at every corner. Its findings, and a second reading of the revised plan (cases 16 to 20), are below. Where the last column names a run, that run was made on the schematic in this project. Rows marked open stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The detector left its start hold on fb edges that div_buf made from 0.1 mV of tank noise, 15 ns after en at tt, so the pump drove vctrl to the top of the band before the core oscillated.
+     - blocks lock at tt
+     - A tank amplitude detector (amp_det) enables div_buf and div2, so the two-edge hold counts only real cycles. It compares a weak-inversion rectifier on both tank nodes with a common-mode reference, so the start-up rise of the tank common mode does not release it, and it latches until en falls.
+     - ``loop`` at every corner prints ``release_ns``, ``release_amp_mv`` and ``release_vctrl_v``; the amp_det block bench (``make block BENCH=amp_det``) prints the release amplitude and a common-mode step that must not release
+   * - L2
+     - The detector lost edges within about 300 ps of the previous pair and had no in-phase pulse that reached half the supply, so it did not pull in from 4% off.
+     - blocks lock at tt
+     - PFD_FIX
+     - PFD_COVER
+   * - L3
+     - The loop locked at 0.05 to 0.24 V, below the lock window, because the VCO in the loop ran 3 to 4% above the block bench. The varactor-gate bypass replica damped the tank during the start window and settled slowly, so the gates were released about 0.3 V low and stayed there behind their 12 us filter.
+     - blocks ripple and lock at tt
+     - The bypass is now a transconductance amplifier that copies the filtered bias onto each gate through current outputs, so it neither damps the tank nor leaves the gates off their settled value. The VCO block bench carries the loop's tank loads.
+     - ``loop`` prints ``vctrl_v`` at each corner; VCO block bench band check at each corner (``make block BENCH=vco_block``)
+   * - L4
+     - The phase margin is about 38 deg with the filter as built (R1 1 kohm, C1 25 pF, 0.3 pF drawn), because the varactor network loads the control node with about 3.6 pF.
+     - blocks phase margin
+     - Open. The filter is to be re-dimensioned (R1 about 450 ohm, C1 about 90 pF with a precharge at enable, drawn C2 about 2 pF) from a loop calculation on simulated Icp, Kvco and control-node capacitance.
+     - model bench (not built yet, pending)
+   * - L5
+     - Supply pushing is carried by the unequal reference and feedback paths, not by the VCO.
+     - blocks supply pushing
+     - Open. The two paths are to be matched in structure and supply sensitivity.
+     - ``supply`` at every corner (pending); a path-delay bench is not built yet
+   * - L6
+     - The bias took 64 to 69 ns to settle, and its bench loaded the tail output with a tenth of the real mirror.
+     - blocks bias and VCO start-up and lock time
+     - The constant-gm core has a ratio of 16 with 1 um channels and a separate output diode outside its loop, start-up kicks act on every reference node, and the bench loads each output with copies of its real next stage.
+     - ``bias_start`` at every corner
+   * - L7
+     - The VCO started from tank noise alone, in 39 to 47 ns and not at all at slow within 50 ns, and its bench left out the divider buffers.
+     - blocks VCO start-up and lock time
+     - The two output clamps are released about 0.1 ns apart, about 8 ns after en, which kicks the tank differentially. ``vco_start`` carries the amplitude detector, both div_buf inputs and the top-level wires.
+     - ``vco_start`` at every corner, with the second run without tank noise (``quiet_amp_mv``)
+   * - L8
+     - The free-running phase-noise estimate is -100 dBc/Hz at 1 MHz, mostly from the unfiltered tail mirror gate.
+     - blocks phase noise
+     - Open. The tail gate is to be filtered with a start bypass.
+     - VCO block bench noise listing; model bench (pending)
+   * - L9
+     - The search record described a circuit that had changed after the search, and it found no feasible point.
+     - the sizing record does not hold
+     - Open. The search is to be run again on the present circuit.
+     - ``make search`` record (pending)
+   * - L10
+     - A block-bench configuration stood in ``signoff/`` although CI never ran it.
+     - the CI rule
+     - The block benches moved to ``benches/blocks.toml``.
+     - ``.ci/run``
+   * - 16
+     - The two supply paths were budgeted apart, although their sum sets the first reference cycle's error.
+     - blocks supply pushing
+     - Open, with L5.
+     - ``supply`` (pending)
+   * - 17
+     - A precharge ended on an fb edge, not when C1 was charged, and a bias-level driver is far too slow for 90 pF.
+     - blocks lock time at slow
+     - Open, with L4. The present C1 of 25 pF has no precharge.
+     - ``loop`` prints ``release_vctrl_v``
+   * - 18
+     - A filtered bias node left off its settled value when the bypass opens drifts for microseconds.
+     - erodes lock and frequency
+     - The gate driver copies the filtered branch onto the gates (L3). The tail gate is not filtered yet.
+     - VCO block bench
+   * - 19
+     - The varactor network and drawn C2 as first planned gave only 33 dB at 5.2 GHz, and 10 ps of complement skew gives several millivolts of ripple.
+     - blocks ripple
+     - Open, with L4. The switching skew target is 2 ps at the switch gates.
+     - ``loop`` ripple (pending); PFD_SKEW
+   * - 20
+     - The long runs exceed the 30-minute CI aim once the drawn core, the agreement runs and the faults are added.
+     - erodes the CI aim
+     - The loop still runs 300 ns while the lock time at slow is above 200 ns. It is to be cut to 250 ns once every corner locks within the budget.
+     - signoff's time per bench

@@ -15,10 +15,13 @@ xbias en ib_tail ib_var ib_cp ib_amp vdd vss bias
 xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd vss vco_core
 xtank out_p out_n tank_inductor
 
-* feedback divider; the out_n buffer is a dummy that balances the tank load
-xdiv_buf_p out_p clk en vdd vss div_buf
-xdiv_buf_n out_n clk_dummy en vdd vss div_buf
-xdiv2 clk en fb fbb vdd vss div2
+* feedback divider, enabled once the tank swings
+* Tank noise alone makes edges through the self-biased buffers, so the divider, and with it
+* the detector's start hold, waits for the amplitude detector.
+xamp_det out_p out_n en alive vdd vss amp_det
+xdiv_buf_p out_p clk alive vdd vss div_buf
+xdiv_buf_n out_n clk_dummy alive vdd vss div_buf
+xdiv2 clk alive fb fbb vdd vss div2
 
 * top-level wire loads, plan estimate
 cw_refc refc vss 5f
@@ -29,6 +32,7 @@ cw_dn dn vss 4f
 cw_dnb dnb vss 4f
 cw_vctrl vctrl vss 10f
 cw_clk clk vss 4f
+cw_alive alive vss 8f
 cw_out_p out_p vss 10f
 cw_out_n out_n vss 10f
 .ends meteor_lock

@@ -55,6 +55,12 @@ def loop(args):
     if power <= 0:
         raise MeteorError(f"vdd_ip absorbs {-power * 1e3:.4g} mW, so it is not the IP's supply source")
 
+    # detector release: when hold falls, how large the tank swing is and where vctrl sits
+    release = measure.rising_edge(t, -plot[args.hold])
+    times, amplitude = measure.envelope(t, plot["out_p"] - plot["out_n"], TANK_HYSTERESIS)
+    if not times[0] <= release <= times[-1]:
+        raise MeteorError(f"hold falls at {release * 1e9:.3f} ns, outside the tank's oscillation")
+
     _print("locked", int(found.locked))
     if found.locked:
         _print("lock_ns", found.time * 1e9)
@@ -68,6 +74,10 @@ def loop(args):
     _print("vctrl_v", measure.mean_value(t, vctrl, start, end))
     _print("vtest_v", measure.mean_value(t, vtest, start, end))
     _print("sim_end_ns", end * 1e9)
+    _print("release_ns", (release - enable) * 1e9)
+    _print("release_amp_mv", np.interp(release, times, amplitude) * 1e3)
+    _print("release_vctrl_v", np.interp(release, t, vctrl))
+
 
 
 def supply(args):
@@ -114,6 +124,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("loop", help="lock, frequency, ripple and power of the whole loop")
     command.add_argument("--vctrl", default="v(xdut.vctrl)", help="loop-filter node as saved in the raw file")
+    command.add_argument("--hold", default="v(xdut.hold)", help="detector start hold as saved in the raw file")
     command.set_defaults(run=loop)
     command = commands.add_parser("supply", help="supply pushing from --from-ns to the end")
     command.add_argument("--from-ns", type=float, required=True)

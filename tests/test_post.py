@@ -33,8 +33,10 @@ def loop_waves(t, phase, current=-5e-3):
     out_p, out_n = differential(phase, amplitude=0.8)
     vctrl = 0.4 + 1e-3 * np.sign(np.sin(2 * np.pi * 1.3e9 * t + 0.1))
     vctrl[t < 50e-9] = 0.1
+    hold = 1.2 - enable(t, 30e-9)
     return {"time": t, "v(out_p)": out_p, "v(out_n)": out_n, "v(en)": enable(t), "v(xdut.vctrl)": vctrl,
-            "v(vctrl_test)": np.full(t.size, 0.39), "v(vdd)": np.full(t.size, 1.2), "i(vdd_ip)": np.full(t.size, current)}
+            "v(vctrl_test)": np.full(t.size, 0.39), "v(vdd)": np.full(t.size, 1.2), "i(vdd_ip)": np.full(t.size, current),
+            "v(xdut.hold)": hold}
 
 
 @pytest.fixture(scope="module")
@@ -59,6 +61,9 @@ def test_loop_figures(tmp_path, capsys, loop_case):
     assert values["vctrl_v"] == pytest.approx(0.4, abs=1e-4)
     assert values["vtest_v"] == pytest.approx(0.39, rel=1e-9)
     assert values["sim_end_ns"] == pytest.approx(t[-1] * 1e9)
+    assert values["release_ns"] == pytest.approx(30.025 - EN_MIDDLE * 1e9, abs=1e-3)
+    assert values["release_amp_mv"] == pytest.approx(800, rel=1e-3)
+    assert values["release_vctrl_v"] == pytest.approx(0.1, abs=1e-6)
 
 
 def test_loop_not_locked_gives_zero_and_the_run_length(tmp_path, capsys):
@@ -71,7 +76,8 @@ def test_loop_not_locked_gives_zero_and_the_run_length(tmp_path, capsys):
     assert values["f_avg_mhz"] > 2600.5
 
 
-@pytest.mark.parametrize("damage", ["missing file", "missing vector", "truncated", "absorbing supply", "no oscillation"])
+@pytest.mark.parametrize("damage", ["missing file", "missing vector", "truncated", "absorbing supply", "no oscillation",
+                                    "hold never falls", "hold falls before the tank swings"])
 def test_loop_failures(tmp_path, capsys, damage):
     t = times(100e-9, 1 / F0 / 20)
     waves = loop_waves(t, F0 * t, current=5e-3 if damage == "absorbing supply" else -5e-3)
@@ -79,6 +85,13 @@ def test_loop_failures(tmp_path, capsys, damage):
         del waves["v(xdut.vctrl)"]
     if damage == "no oscillation":
         waves["v(out_p)"] = waves["v(out_n)"] + 0.3
+    if damage == "hold never falls":
+        waves["v(xdut.hold)"] = np.full(t.size, 1.2)
+    if damage == "hold falls before the tank swings":
+        waves["v(xdut.hold)"] = 1.2 - enable(t, 1e-9)
+        swinging = t > 10e-9
+        waves["v(out_p)"] = np.where(swinging, waves["v(out_p)"], 0.6)
+        waves["v(out_n)"] = np.where(swinging, waves["v(out_n)"], 0.6)
     path = write_raw(tmp_path / "loop.raw", waves)
     if damage == "missing file":
         path.unlink()

@@ -11,7 +11,8 @@ meteor-lock is a 2.6 GHz integer-N charge-pump PLL for IHP SG13G2 (sg13_lv devic
                                   |       +----------------------------------------> vco_core
                                   |        +-------------+                          |
                                   +--------| div2 (TSPC) |<----- div_buf (x2) <-----+
-                                           +-------------+
+                                           +-------------+            ^ alive       |
+                                                                      +-- amp_det <-+
  en, band1, band0 ---> bias (tail, varactor, pump and amplifier currents), enable clamp in every block
 ```
 

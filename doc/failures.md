@@ -46,3 +46,22 @@ In the loop, vctrl moved by only about 25 uA worth of current while the detector
 ## Detector blind after each reset
 
 With the reference 4% off, the detector and pump gave almost no average current, so the loop did not pull in. Edges that arrived within about 330 ps of the later edge of the previous pair were lost, because the reset path and the re-arming of the flip-flops were built from minimum devices, and at 1.3 GHz that is almost half the period. The reset gates and flip-flops were widened, which moved the limit to about 300 ps. The divider's output edge was also slower than the buffered reference, so both detector inputs now pass through the same two inverters.
+
+## Detector released on tank noise
+
+In the loop at tt the self-biased div_buf turned the tank's 0.1 mV of noise into fb edges, so the detector left its start hold at about 15 ns (4 ns at fast), long before the core oscillated, and the pump drove vctrl to the top of the band. An amplitude detector (amp_det) now enables div_buf and div2, so the two-edge hold can only count real tank cycles. In a 100 ns loop run at tt with the first landing's other blocks, hold fell at 47 ns with about 450 mV of differential swing on the tank.
+
+## Amplitude detector tripped by the start-up common mode
+
+The first amp_det compared two tank-driven source followers with a reference follower, and its comparator's high level sat at the tail node, about 0.5 V, so it set its latch at en on its own bench. The second version, a weak-inversion rectifier against a mirrored reference, set its latch at 28 ns in the loop with under 0.2 mV of tank swing: the tank common mode rose 0.5 V in about 5 ns as the tail turned on, and the 5 ns gate coupling let the rectifier gates ride on that step while the reference gate lagged. The gates now settle in about 0.3 ns through 10 kohm, the reference gate is coupled to both tank nodes, the PMOS mirror has short channels, det_b carries 30 fF to vdd, and the latch is blanked for about 3 ns after en. The block bench now includes a 0.55 V common-mode step with no swing, which must not release.
+
+## Varactor gates released off their bias
+
+The loop ran 3 to 4% above the VCO block bench at the same vctrl. The bypass replica drove both varactor gates through switches, which damped the tank to about half its swing during the start window, and its 40-times PMOS on the mirror node settled in hundreds of nanoseconds. So the gates were released about 0.3 V low and stayed there behind their 12 us filter. A transconductance amplifier now copies the filtered branch's voltage onto each gate through a current output of its own, and the loop at tt, slow and fast then settled at vctrl 0.38 to 0.39 V.
+
+## Bias start-up
+
+- The old bias bench loaded the tail output with a 4.8 um diode, which ran that output near triode. With the real 48 um diode the tail current is 216 uA at tt, not 196 uA. The bench now carries copies of every real next stage.
+- The constant-gm core settled with a time constant of about 4.5 ns, because every mirror on pg and the large gate on n1 sat inside the core's positive-feedback loop. Shorter PMOS mirrors were faster but raised the tail's supply sensitivity to 45 to 56%/V. A separate output diode fed by a copy of m2 now carries the mirrors, and a small cap across rs speeds the core. About 200 fF there made it ring.
+- Narrower PMOS fingers put xmf and the Vgs/R feed device out of saturation at 1.08 V and -40 C, so that path keeps 0.5 um fingers.
+- The separate output diode had to slew from VDD on 11 uA, which took 7 ns, and the sink node took about 10 ns. Both now get a start-up kick, and the sink uses narrower fingers. A strong kick overshot by 10 to 30% at tt and fast and a weak one started late at slow, so the kick sizes were set by runs at all three corners.
