@@ -110,8 +110,8 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L2
      - The detector lost edges within about 300 ps of the previous pair and had no in-phase pulse that reached half the supply, so it did not pull in from 4% off.
      - blocks lock at tt
-     - PFD_FIX
-     - PFD_COVER
+     - Open. A rework with the reset taken from the flip-flops' inner nodes was tried and rejected, because it drew 1.1 mW and gave pump current of the wrong sign at slow. With the release on tank amplitude and the lock point inside the window, the present detector pulls in at every corner.
+     - ``loop`` at every corner; the pfd and pump bench (``make block BENCH=pfd_pump``), which fails on the present detector, stands on the pending list
    * - L3
      - The loop locked at 0.05 to 0.24 V, below the lock window, because the VCO in the loop ran 3 to 4% above the block bench. The varactor-gate bypass replica damped the tank during the start window and settled slowly, so the gates were released about 0.3 V low and stayed there behind their 12 us filter.
      - blocks ripple and lock at tt
@@ -171,7 +171,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
      - The varactor network and drawn C2 as first planned gave only 33 dB at 5.2 GHz, and 10 ps of complement skew gives several millivolts of ripple.
      - blocks ripple
      - Open, with L4. The switching skew target is 2 ps at the switch gates.
-     - ``loop`` ripple (pending); PFD_SKEW
+     - ``loop`` ripple (pending); the pfd and pump bench (pending)
    * - 20
      - The long runs exceed the 30-minute CI aim once the drawn core, the agreement runs and the faults are added.
      - erodes the CI aim

@@ -65,3 +65,11 @@ The loop ran 3 to 4% above the VCO block bench at the same vctrl. The bypass rep
 - The constant-gm core settled with a time constant of about 4.5 ns, because every mirror on pg and the large gate on n1 sat inside the core's positive-feedback loop. Shorter PMOS mirrors were faster but raised the tail's supply sensitivity to 45 to 56%/V. A separate output diode fed by a copy of m2 now carries the mirrors, and a small cap across rs speeds the core. About 200 fF there made it ring.
 - Narrower PMOS fingers put xmf and the Vgs/R feed device out of saturation at 1.08 V and -40 C, so that path keeps 0.5 um fingers.
 - The separate output diode had to slew from VDD on 11 uA, which took 7 ns, and the sink node took about 10 ns. Both now get a start-up kick, and the sink uses narrower fingers. A strong kick overshot by 10 to 30% at tt and fast and a weak one started late at slow, so the kick sizes were set by runs at all three corners.
+
+## Detector rework rejected
+
+A rework of the pfd took its reset as a NOR of the flip-flops' inner nodes and split each output into an inverter half and a transmission-gate half. It removed the flat step in charge against phase error at every corner, but on the new pfd and pump bench it drew 1.08 mW at tt, gave 136 ps in-phase pulses and 29 ps of up and down switch skew, and at slow its average pump current had the wrong sign at 2% and 5% below the target frequency. Its gates ran at 40 to 70 ps each, because the switch gates are about 60 fF. The present detector was kept, and it now pulls in at every corner once the release waits for the tank and the lock point sits inside the window.
+
+## Bench filter values
+
+While the VCO start bench was reworked, its control node was held through 450 ohm and 2 pF, the values of the planned filter, not those of the loop filter that is built (1 kohm and 0.3 pF). The bench now uses the built values. Its bypass release is printed only where it falls inside the 50 ns run, which it does not at slow.
