@@ -1,16 +1,8 @@
 * complementary LC VCO core with MOS varactors and four cmim bands
 * sizes from the surrogate search, python3 -m meteor.search --workers 5 --from-samples --write --accept-misses (search/choice.csv); missed in simulation: f_lo_mhz@tt, f_lo_mhz@slow, tail_margin_mv@slow
-* Changed after the search, to re-centre the bands on the VCO block bench once it carried
-* the loop's tank loads (amplitude detector, both divider buffers and div2, the wires and
-* the LO loads) and read each band with the gates where the loop leaves them:
-*   cu 0.12p -> 0.068p: tt (code 01) and fast (code 10) sat 1 to 2% below slow at mid-window;
-*   cnet 2p -> 1p: the 1 pF node of the plan's network (loop margin);
-*   wv 214u -> 310u (searched width): slow's 0.25 V window spanned 125 MHz against the 156 MHz
-*     it needs, and no fixed choice raises the varactor's share of the tank; cf 1.51p -> 1.31p
-*     then puts slow's 2.6 GHz at mid-window. rflat stays at 20 kohm.
-* The search has not been run again on this circuit, so its record no longer describes it.
+* after the search: the varactor-gate driver, the start kick and the rppd start window
 .subckt vco_core vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd vss
-+ wn=36u wp=96u wt=480u wv=310u cf=1.31p cu=0.068p rflat=20e3
++ wn=36u wp=96u wt=480u wv=214u cf=1.51p cu=0.12p rflat=20e3
 
 * fixed choices
 .param lt=0.3u lv=0.5u wf=4u
@@ -121,9 +113,9 @@ xcc2 vvar vss cap_cmim w=15u l=15u
 * The gate resistors filter the bias noise below about 13 kHz, so their time constant is
 * about 12 us. While the bypass is on, a transconductance amplifier copies the filtered
 * branch's voltage vgb onto the gates. Its two output halves are current outputs, one on
-* each gate, so the bypass does not short the gates together at the tank frequency; it
-* lowers the swing by about 6% while on. The loop senses the gates' mean through xrsp
-* and xrsn. A replica that
+* each gate, so the bypass does not short the gates together at the tank frequency. It
+* lowers the swing by about 6% while on. The loop senses the gates' mean through xrsp and
+* xrsn. A replica that
 * drove both gates through switches damped the tank to half its swing during the window,
 * and with its 40-times PMOS on the mirror node it settled in hundreds of ns, so the gates
 * were released some 0.3 V low and the VCO in the loop ran 3 to 4% fast.

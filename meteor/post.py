@@ -79,7 +79,6 @@ def loop(args):
     _print("release_vctrl_v", np.interp(release, t, vctrl))
 
 
-
 def supply(args):
     plot = _plot(args, "supply")
     t, crossings = _tank(plot)
