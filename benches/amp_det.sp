@@ -4,6 +4,7 @@ amp_det: release amplitude on a growing tank swing, and no release on a common-m
 * tank stand-in, common mode 0.55 V, differential amplitude rising 20 mV a ns from 5 ns
 .param vcm=0.55 f0=2.6g slope=20e6
 .csparam vddc={vdd}
+.csparam slopec={slope}
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 1n 0 1.05n {vdd})
 bamp amp 0 v={max(0, slope*(time-5n))}
@@ -23,7 +24,7 @@ cw_quiet alive_quiet 0 5f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xdet.gp) v(xdet.det_b) v(alive) v(alive_quiet) v(amp) i(vsup) v(xquiet.det_b) v(xquiet.md) v(xquiet.gp) v(xquiet.gr) v(xquiet.vb) v(xquiet.det)
+save v(alive) v(alive_quiet) i(vsup)
 tran 2p 40n 0 2p
 let vh = 0.5*vddc
 let t_alive = -1
@@ -34,14 +35,18 @@ if t_alive < 0 | quiet_max < 0
   echo "amp_det: a measure lost its target"
   quit 1
 end
-let release_amp_mv = 20e6*(t_alive - 5n)*1e3
+let release_amp_mv = slopec*(t_alive - 5n)*1e3
 let quiet_alive = quiet_max gt vh
 let i_det = -1
 meas tran i_det avg i(vsup) from=30n to=40n
+if i_det >= 0
+  echo "amp_det: no supply current measured"
+  quit 1
+end
+* two detectors share the supply
 let p_det_uw = -i_det*vddc*0.5e6
 echo "release_amp_mv = $&release_amp_mv"
 echo "quiet_alive = $&quiet_alive"
 echo "p_det_uw = $&p_det_uw"
-write amp_det.raw v(xdet.gp) v(xdet.det_b) v(alive) v(alive_quiet) v(amp) v(xquiet.det_b) v(xquiet.md) v(xquiet.gp) v(xquiet.gr) v(xquiet.vb) v(xquiet.det)
 .endc
 .end
