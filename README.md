@@ -62,7 +62,7 @@ One bench at one corner while designing:
 
     make bench BENCH=vco_start CORNER=slow
 
-The loop bench runs 300 ns with a 5 ps maximum step and saves only the measured nodes. At tt it took 274,507 time points. A 100 ns run of the same deck took 5.6 CPU-minutes for 91,465 points, so the whole run takes about 16 CPU-minutes.
+The loop bench runs 300 ns with a 5 ps maximum step and saves only the measured nodes. At tt it took 274,507 time points. Its CPU time was not recorded on the present netlists. In a `.ci/run` on a clean clone it ran past 30 minutes of wall time while eight runs shared the cores, so the loop and supply benches now allow 60 minutes.
 
 ## Sizing search
 
