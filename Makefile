@@ -1,17 +1,19 @@
 # meteor-lock build and test entry points
 CONFIG := signoff/meteor_lock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test pytest signoff loop bench block search clean
+.PHONY: test pytest signoff loop bench block crossings search clean
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing, e.g. make bench BENCH=vco_start CORNER=slow
 bench:
@@ -20,6 +22,10 @@ bench:
 # block benches (VCO, pump, detector), e.g. make block BENCH=vco_block CORNER=fast
 block:
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
+
+# block benches at the crossings of process, supply, temperature and passives, into doc/crossings.md
+crossings:
+	$(PYTHON) -m meteor.crossings
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E 'loop|lock|f_avg'
