@@ -25,7 +25,7 @@ block:
 
 # block benches at the crossings of process, supply, temperature and passives, into doc/crossings.md
 crossings:
-	$(PYTHON) -m meteor.crossings
+	$(PYTHON) -m meteor.crossings --jobs 4
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E 'loop|lock|f_avg'

@@ -1,7 +1,7 @@
 """Crossing runs: each block's shortest bench where process, supply, temperature and passives cross.
 
-Runs every bench of benches/crossings.toml at every crossing through `signoff sim`, one run
-at a time, and writes the table doc/crossings.md. A run that prints no figure, or fails, is
+Runs every bench of benches/crossings.toml at every crossing through `signoff sim`, each run
+on one thread and --jobs runs at once, and writes the table doc/crossings.md. A run that prints no figure, or fails, is
 entered as failed and makes the command exit non-zero.
 """
 
@@ -9,6 +9,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
@@ -87,6 +88,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--benches", default=",".join(FIGURES))
     parser.add_argument("--crossings", default=",".join(CROSSINGS))
+    parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--table", default="doc/crossings.md")
     args = parser.parse_args(argv)
@@ -96,12 +98,14 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown bench or crossing: {', '.join(unknown)}")
 
-    results = {}
-    for bench in benches:
-        for crossing in crossings:
-            results[bench, crossing] = run(bench, crossing, Path(args.out))
-            figures, failed, first = results[bench, crossing]
-            print(f"{bench} {crossing}: {'FAILED' if failed else 'ran'} {' '.join(first)}", flush=True)
+    runs = [(bench, crossing) for bench in benches for crossing in crossings]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        outcomes = pool.map(lambda pair: run(*pair, Path(args.out)), runs)
+        results = {}
+        for pair, outcome in zip(runs, outcomes):
+            results[pair] = outcome
+            figures, failed, first = outcome
+            print(f"{pair[0]} {pair[1]}: {'FAILED' if failed else 'ran'} {' '.join(first)}", flush=True)
 
     Path(args.table).write_text(table(results, benches, crossings))
     return 1 if any(failed for _, failed, _ in results.values()) else 0

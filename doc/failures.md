@@ -73,3 +73,7 @@ A rework of the pfd took its reset as a NOR of the flip-flops' inner nodes and s
 ## Bench filter values
 
 While the VCO start bench was reworked, its control node was held through 450 ohm and 2 pF, the values of the planned filter, not those of the loop filter that is built (1 kohm and 0.3 pF). The bench now uses the built values. Its bypass release is printed only where it falls inside the 50 ns run, which it does not at slow.
+
+## Reference path matching
+
+The path delay bench put a 50 mV supply step on ref_buf, div_buf, div2 and the detector, with the tank driven by an ideal 884 mV sine, and found the feedback delay moving by 11.7 ps at tt and 24.4 ps at slow while the two-inverter reference buffer moved by under 2.1 ps. Its reference input comes from a source at the nominal supply, so the first trip point's rise cancels most of that buffer's own change. Copying the feedback path's four stages behind the old buffer overshot at slow (10.2 ps of difference), and an RC-shaped edge into an AC-coupled copy of div_buf's first stage made it worse (32 ps), because that edge's slope scales with the supply while the tank's does not. Dropping the second inverter left the reference path 4 to 5 ps short at every corner, and every light inverter pair added to it raised the slow corner about 2.5 times as much as tt. What worked was a strong pair behind the small input inverter, whose slow edge into the pair behaves more like the tank sine: 0.98, 1.88 and 1.30 ps at tt, slow and fast.
