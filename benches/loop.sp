@@ -7,6 +7,8 @@ meteor_lock loop: whole IP from en rising with vctrl at ground
 .include ../ip/loop_filter.sp
 .include ../ip/bias.sp
 .include ../ip/vco_core.sp
+.include ../ip/vco_ctrl.sp
+.include ../ip/vco.sp
 .include ../ip/tank_inductor.sp
 .include ../ip/div_buf.sp
 .include ../ip/div2.sp

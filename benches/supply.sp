@@ -7,6 +7,8 @@ meteor_lock supply: whole IP locked, then a 50 mV 10 MHz square on VDD
 .include ../ip/loop_filter.sp
 .include ../ip/bias.sp
 .include ../ip/vco_core.sp
+.include ../ip/vco_ctrl.sp
+.include ../ip/vco.sp
 .include ../ip/tank_inductor.sp
 .include ../ip/div_buf.sp
 .include ../ip/div2.sp

@@ -13,6 +13,8 @@ meteor-lock VCO block: bypass landing, tuning curve, pushing, start-up margin, h
 
 .include ../ip/bias.sp
 .include ../ip/vco_core.sp
+.include ../ip/vco_ctrl.sp
+.include ../ip/vco.sp
 .include ../ip/tank_inductor.sp
 .include ../ip/amp_det.sp
 .include ../ip/div_buf.sp
@@ -22,8 +24,7 @@ meteor-lock VCO block: bypass landing, tuning curve, pushing, start-up margin, h
 
 * block under test
 xbias en ib_tail ib_var ib_cp ib_amp vdd_bias 0 bias
-xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd_vco 0 vco_core
-+ wn={wn} wp={wp} wt={wt} wv={wv} cf={cf}
+xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd_vco 0 vco
 xtank out_p out_n tank_inductor l={lind}
 
 * the loop's tank loads, as in ip/meteor_lock.sp and benches/lib/loop_rig.sp
@@ -128,11 +129,11 @@ set vmv = "$&vm"
 * ---- run A: from en, as in the loop, to the release of the gate bias bypass ----
 alter @vdsel[dc] = 1
 alter @ikick[pwl] = [ 0 0 1e-9 0 ]
-save v(out_p) v(out_n) v(vg) v(ib_tail) v(xvco.bypass) v(alive) v(vctrl) v(xvco.vvar) v(xvco.tail) i(vsup_vco) i(vsup_bias)
+save v(out_p) v(out_n) v(vg) v(ib_tail) v(xvco.xctrl.bypass) v(alive) v(vctrl) v(xvco.vvar) v(xvco.tail) i(vsup_vco) i(vsup_bias)
 tran 5p 57n 0 5p
 let vd = v(out_p) - v(out_n)
 let t_rel = -1
-meas tran t_rel when v(xvco.bypass)=$vhalfv fall=1
+meas tran t_rel when v(xvco.xctrl.bypass)=$vhalfv fall=1
 let t_alive = -1
 meas tran t_alive when v(alive)=$vhalfv rise=1
 if (t_rel < 0) | (t_alive < 0)
@@ -333,12 +334,12 @@ save all
 alter @vsrc[dc] = $vmv
 alter @vhold[pwl] = [ 0 0 1e-9 0 ]
 op
-let gmn = @n.xvco.xmn1.nsg13_lv_nmos[gm]
-let gdsn = @n.xvco.xmn1.nsg13_lv_nmos[gds]
-let gmp = @n.xvco.xmp1.nsg13_lv_pmos[gm]
-let gdsp = @n.xvco.xmp1.nsg13_lv_pmos[gds]
-let vds_tail = abs(@n.xvco.xmt.nsg13_lv_pmos[vds])
-let vdsat_tail = abs(@n.xvco.xmt.nsg13_lv_pmos[vdss])
+let gmn = @n.xvco.xcore.xmn1.nsg13_lv_nmos[gm]
+let gdsn = @n.xvco.xcore.xmn1.nsg13_lv_nmos[gds]
+let gmp = @n.xvco.xcore.xmp1.nsg13_lv_pmos[gm]
+let gdsp = @n.xvco.xcore.xmp1.nsg13_lv_pmos[gds]
+let vds_tail = abs(@n.xvco.xcore.xmt.nsg13_lv_pmos[vds])
+let vdsat_tail = abs(@n.xvco.xcore.xmt.nsg13_lv_pmos[vdss])
 let tail_margin_mv = (vds_tail - vdsat_tail)*1000
 let tail_margin_osc_mv = ($vddv - $vtailv - vdsat_tail)*1000
 let ib_tail_ua = @n.xbias.xotail.nsg13_lv_nmos[ids]*1e6

@@ -1,6 +1,8 @@
 meteor-lock VCO start-up: bias and core from en rising, with the loop's tank loads; once with the tank noise, once started by the core's own kick alone
 .include ../ip/bias.sp
 .include ../ip/vco_core.sp
+.include ../ip/vco_ctrl.sp
+.include ../ip/vco.sp
 .include ../ip/tank_inductor.sp
 .include ../ip/amp_det.sp
 .include ../ip/div_buf.sp
@@ -10,7 +12,7 @@ meteor-lock VCO start-up: bias and core from en rising, with the loop's tank loa
 
 * blocks under test
 xbias en ib_tail ib_var ib_cp ib_amp vdd 0 bias
-xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd 0 vco_core
+xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd 0 vco
 xtank out_p out_n tank_inductor
 
 * the loop's tank loads, as in ip/meteor_lock.sp and benches/lib/loop_rig.sp: the amplitude
@@ -52,14 +54,14 @@ cfilter vctrl 0 0.3p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(en) v(out_p) v(out_n) v(alive) v(xvco.bypass) v(par_vdd)
+save v(en) v(out_p) v(out_n) v(alive) v(xvco.xctrl.bypass) v(par_vdd)
 tran 5p 50n 0 5p
 write vco_start.raw v(en) v(out_p) v(out_n)
 let vh = v(par_vdd)[0]/2
 let t_alive = -1
 meas tran t_alive when v(alive)=$&vh rise=1
 let t_rel = -1
-meas tran t_rel when v(xvco.bypass)=$&vh fall=1
+meas tran t_rel when v(xvco.xctrl.bypass)=$&vh fall=1
 if t_alive < 0
   echo "error: the amplitude detector never released"
 else

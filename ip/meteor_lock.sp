@@ -12,7 +12,7 @@ xloop_filter vctrl vctrl_test en vdd vss loop_filter
 
 * bias and oscillator
 xbias en ib_tail ib_var ib_cp ib_amp vdd vss bias
-xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd vss vco_core
+xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd vss vco
 xtank out_p out_n tank_inductor
 
 * feedback divider, enabled once the tank swings

@@ -73,3 +73,7 @@ A rework of the pfd took its reset as a NOR of the flip-flops' inner nodes and s
 ## Bench filter values
 
 While the VCO start bench was reworked, its control node was held through 450 ohm and 2 pF, the values of the planned filter, not those of the loop filter that is built (1 kohm and 0.3 pF). The bench now uses the built values. Its bypass release is printed only where it falls inside the 50 ns run, which it does not at slow.
+
+## VCO block bench ran a core of its own
+
+The VCO block bench passed its design variables to the core on the instance line, and its own values (wv 310 um, cf 1.31 pF) were not the sizes that the search had written into the cell (wv 214 um, cf 1.51 pF), which the loop runs. Its figures at tt, v_lock 0.41 V and Kvco 746 MHz/V, were therefore those of another core. Once the core was split into the drawn vco_core and the schematic vco_ctrl under the vco cell, no parameter reaches the core any more, because an extracted netlist takes none, and the bench now measures the committed core: v_lock 0.40 V and Kvco 537 MHz/V at tt. The search can no longer vary the core through the bench's parameters, so its variables need a new home before it is run again.
