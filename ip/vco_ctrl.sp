@@ -6,7 +6,7 @@
 * fixed choices
 * wt repeats the core's tail width, which the PMOS gate bias mirror scales from.
 .param lt=0.3u lv=0.5u wf=4u
-.param rbias_p=5e3 rgate=2e6 rnet=250 cnet=2p
+.param rbias_p=5e3 rgate=2e6 rnet=250 cnet=1p
 .param wd=2u
 * varactor-bias mirror
 .param wvp=4u lvp=1u
