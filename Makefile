@@ -3,7 +3,7 @@ CONFIG := signoff/meteor_lock.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test pytest signoff loop bench block search clean
+.PHONY: test pytest signoff loop bench block layout search clean
 
 test: pytest signoff
 
@@ -23,6 +23,10 @@ block:
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E 'loop|lock|f_avg'
+
+# drawn VCO core into build/gds
+layout:
+	$(PYTHON) layout/vco_core.py
 
 -include mk/search.mk
 

@@ -77,3 +77,7 @@ While the VCO start bench was reworked, its control node was held through 450 oh
 ## VCO block bench ran a core of its own
 
 The VCO block bench passed its design variables to the core on the instance line, and its own values (wv 310 um, cf 1.31 pF) were not the sizes that the search had written into the cell (wv 214 um, cf 1.51 pF), which the loop runs. Its figures at tt, v_lock 0.41 V and Kvco 746 MHz/V, were therefore those of another core. Once the core was split into the drawn vco_core and the schematic vco_ctrl under the vco cell, no parameter reaches the core any more, because an extracted netlist takes none, and the bench now measures the committed core: v_lock 0.40 V and Kvco 537 MHz/V at tt. The search can no longer vary the core through the bench's parameters, so its variables need a new home before it is run again.
+
+## Via arrays in the trunk drops
+
+The first drawn core failed the kit's DRC on V3.b1 and V4.b1 (312 places each). The via stacks that drop the capacitor tabs onto the Metal3 trunks were 4 by 4 arrays at the single-via spacing of 0.22 um, and arrays of more than three rows and columns need 0.29 um. Every via array in the layout script now uses 0.29 um.
