@@ -1,6 +1,7 @@
 """Layout of vco_core on SG13G2 into build/gds/vco_core.gds; with --png FILE, a picture of that GDS."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -17,11 +18,19 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 # spacing of the conductors, for the script's own short check
 SPACING = {GATPOLY: 0.18, METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21, TOPMETAL1: 1.64}
 
-# sizes of the schematic's defaults (ip/vco_core.sp)
-WN, WP, WT, WV = 36.0, 96.0, 480.0, 214.0
-CF, CU = 1.51e-12, 0.12e-12
-LT, LV, WF, WSW, WCL = 0.3, 0.5, 4.0, 20.0, 2.0
 CMIM_F_PER_UM2 = 1.5e-15
+
+
+def schematic_sizes(path=ROOT / "ip/vco_core.sp"):
+    """The parameter defaults on the .subckt line, which the sizing search writes, in um and F."""
+    header = re.search(r"^\.subckt\s+vco_core\b.*(?:\n\+.*)*", path.read_text(), re.M | re.I)[0]
+    scale = {"u": 1.0, "p": 1e-12}
+    return {name: float(number) * scale[unit] for name, number, unit in re.findall(r"(\w+)=([\d.]+)([up])", header)}
+
+
+SIZES = schematic_sizes()
+WN, WP, WT, WV, CF, CU = (SIZES[name] for name in ("wn", "wp", "wt", "wv", "cf", "cu"))
+LT, LV, WF, WSW, WCL = 0.3, 0.5, 4.0, 20.0, 2.0
 
 
 def snap(value):
