@@ -81,3 +81,9 @@ The VCO block bench passed its design variables to the core on the instance line
 ## Via arrays in the trunk drops
 
 The first drawn core failed the kit's DRC on V3.b1 and V4.b1 (312 places each). The via stacks that drop the capacitor tabs onto the Metal3 trunks were 4 by 4 arrays at the single-via spacing of 0.22 um, and arrays of more than three rows and columns need 0.29 um. Every via array in the layout script now uses 0.29 um.
+
+## Extracted core below the band
+
+The extracted core, with its tank, control side and loads, runs about 4% below the schematic core on the same bench. At tt the vco_band bench reads 2448 and 2597 MHz at the two ends of the lock window against 2546 and 2723 MHz for the schematic core without wire loads, so the band at the corner's code no longer reaches 2.6 GHz by 2% (margin_pct -0.1% at tt, -1.5% at slow and 1.2% at fast, extracted). The drawn wiring adds about 150 fF to each tank node and about 70 fF to each varactor gate, which the ccv coupling caps carry onto the tank, against the 27 fF and 35 fF that the wire-load rule gives. Most of it is inherent: the Metal5 bottom plates of the MIM caps see the substrate, and the trunks to the capacitor columns are over 200 um long. An earlier draw, with 2 um output trunks and the pairs at the far end of the rows, ran about 2% lower still at tt, though that run also had the 2 pF network capacitor.
+
+With cf at 1.30 pF in place of 1.51 pF, drawn and extracted the same way, the margin is 2.5% at tt, 2.3% at slow and 2.9% at fast. That value has not been written into the core, because the schematic with its estimated wire loads would then run about 4% fast in the loop. It belongs with the loop's move to the extracted core and the removal of the vco cell's wire-load estimates.
