@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test pytest signoff loop bench block crossings search clean
+.PHONY: test pytest signoff loop bench block crossings layout search clean
 
 test: pytest signoff
 
@@ -29,6 +29,10 @@ crossings:
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E 'loop|lock|f_avg'
+
+# drawn VCO core into build/gds
+layout:
+	$(PYTHON) layout/vco_core.py
 
 -include mk/search.mk
 

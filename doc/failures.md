@@ -77,3 +77,17 @@ While the VCO start bench was reworked, its control node was held through 450 oh
 ## Reference path matching
 
 The path delay bench put a 50 mV supply step on ref_buf, div_buf, div2 and the detector, with the tank driven by an ideal 884 mV sine, and found the feedback delay moving by 11.7 ps at tt and 24.4 ps at slow while the two-inverter reference buffer moved by under 2.1 ps. Its reference input comes from a source at the nominal supply, so the first trip point's rise cancels most of that buffer's own change. Copying the feedback path's four stages behind the old buffer overshot at slow (10.2 ps of difference), and an RC-shaped edge into an AC-coupled copy of div_buf's first stage made it worse (32 ps), because that edge's slope scales with the supply while the tank's does not. Dropping the second inverter left the reference path 4 to 5 ps short at every corner, and every light inverter pair added to it raised the slow corner about 2.5 times as much as tt. What worked was a strong pair behind the small input inverter, whose slow edge into the pair behaves more like the tank sine: 0.98, 1.88 and 1.30 ps at tt, slow and fast.
+
+## VCO block bench ran a core of its own
+
+The VCO block bench passed its design variables to the core on the instance line, and its own values (wv 310 um, cf 1.31 pF) were not the sizes that the search had written into the cell (wv 214 um, cf 1.51 pF), which the loop runs. Its figures at tt, v_lock 0.41 V and Kvco 746 MHz/V, were therefore those of another core. Once the core was split into the drawn vco_core and the schematic vco_ctrl under the vco cell, no parameter reaches the core any more, because an extracted netlist takes none, and the bench now measures the committed core: v_lock 0.40 V and Kvco 537 MHz/V at tt. The search can no longer vary the core through the bench's parameters, so its variables need a new home before it is run again.
+
+## Via arrays in the trunk drops
+
+The first drawn core failed the kit's DRC on V3.b1 and V4.b1 (312 places each). The via stacks that drop the capacitor tabs onto the Metal3 trunks were 4 by 4 arrays at the single-via spacing of 0.22 um, and arrays of more than three rows and columns need 0.29 um. Every via array in the layout script now uses 0.29 um.
+
+## Extracted core below the band
+
+The extracted core, with its tank, control side and loads, runs about 4% below the schematic core on the same bench. At tt the vco_band bench reads 2448 and 2597 MHz at the two ends of the lock window against 2546 and 2723 MHz for the schematic core without wire loads, so the band at the corner's code no longer reaches 2.6 GHz by 2% (margin_pct -0.1% at tt, -1.5% at slow and 1.2% at fast, extracted). The drawn wiring adds about 150 fF to each tank node and about 70 fF to each varactor gate, which the ccv coupling caps carry onto the tank, against the 27 fF and 35 fF that the wire-load rule gives. Most of it is inherent: the Metal5 bottom plates of the MIM caps see the substrate, and the trunks to the capacitor columns are over 200 um long. An earlier draw, with 2 um output trunks and the pairs at the far end of the rows, ran about 2% lower still at tt, though that run also had the 2 pF network capacitor.
+
+With cf at 1.30 pF in place of 1.51 pF, drawn and extracted the same way, the margin is 2.5% at tt, 2.3% at slow and 2.9% at fast. That value has not been written into the core, because the schematic with its estimated wire loads would then run about 4% fast in the loop. It belongs with the loop's move to the extracted core and the removal of the vco cell's wire-load estimates.
