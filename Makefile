@@ -11,8 +11,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
-signoff:
+# every configuration in signoff/, whole, on the drawn core
+signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing, e.g. make bench BENCH=vco_start CORNER=slow

@@ -2,9 +2,11 @@
 * The layout is matched against this netlist, so it holds only MOS and cap_cmim devices. Its
 * wire loads sit in the vco cell above it, and its bias and logic in vco_ctrl.
 * sizes from the surrogate search, python3 -m meteor.search --workers 5 --from-samples --write --accept-misses (search/choice.csv); missed in simulation: f_lo_mhz@tt, f_lo_mhz@slow, tail_margin_mv@slow
+* cf lowered from the searched 1.51 pF to 1.30 pF, because the extracted core ran about 4% below
+* the schematic one (vco_band on the extracted core, make layout, then signoff run signoff/vco_core.toml)
 .subckt vco_core out_p out_n tail gp_p gp_n vg_p vg_n vvar b0p b0n b1p b1n band0_on band1_on
 + kc_p kc_n ib_tail en en_b vdd vss
-+ wn=36u wp=96u wt=480u wv=214u cf=1.51p cu=0.12p
++ wn=36u wp=96u wt=480u wv=214u cf=1.30p cu=0.12p
 
 * fixed choices
 .param lt=0.3u lv=0.5u wf=4u
