@@ -90,4 +90,36 @@ The first drawn core failed the kit's DRC on V3.b1 and V4.b1 (312 places each). 
 
 The extracted core, with its tank, control side and loads, runs about 4% below the schematic core on the same bench. At tt the vco_band bench reads 2448 and 2597 MHz at the two ends of the lock window against 2546 and 2723 MHz for the schematic core without wire loads, so the band at the corner's code no longer reaches 2.6 GHz by 2% (margin_pct -0.1% at tt, -1.5% at slow and 1.2% at fast, extracted). The drawn wiring adds about 150 fF to each tank node and about 70 fF to each varactor gate, which the ccv coupling caps carry onto the tank, against the 27 fF and 35 fF that the wire-load rule gives. Most of it is inherent: the Metal5 bottom plates of the MIM caps see the substrate, and the trunks to the capacitor columns are over 200 um long. An earlier draw, with 2 um output trunks and the pairs at the far end of the rows, ran about 2% lower still at tt, though that run also had the 2 pF network capacitor.
 
-With cf at 1.30 pF in place of 1.51 pF, drawn and extracted the same way, the margin is 2.5% at tt, 2.3% at slow and 2.9% at fast. That value has not been written into the core, because the schematic with its estimated wire loads would then run about 4% fast in the loop. It belongs with the loop's move to the extracted core and the removal of the vco cell's wire-load estimates.
+With cf at 1.30 pF in place of 1.51 pF, drawn and extracted the same way, the margin is 2.5% at tt, 2.3% at slow and 2.9% at fast. The core now carries 1.30 pF, and the loop, supply and start-up benches of the sign-off run the extracted core, so the schematic's estimated wire loads on the core's nets were removed.
+
+## Detector reset loop slower than the period allows
+
+The flip-flop detector, reworked as a TSPC pair with a nor reset and a pulse stretch, still lost any edge that came within about 450 ps of the later edge of a pair at the slow corner, and the pfd and pump bench read only 14 to 20 uA of pump current at 10% off. In this kit a fan-out-of-four inverter takes 64 ps at tt, 97 ps at slow and 48 ps at fast, so a reset loop of five or six loaded gates takes most of a 769 ps period at slow. Sizing alone bought little, because the 2 fF fixed wire load on every net makes small gates slow and large gates load their drivers. The flip-flops now set from a short pulse on each input edge and are held off by the reset instead of being cleared, so an edge that comes during a reset is caught when the reset ends, as long as its pulse lasts.
+
+## Edge pulse from long-channel inverters
+
+The first edge pulse was lengthened with 0.3 um channels in its delay inverters. Against the reset loop it read 0.94 at tt, 0.67 at slow and 1.05 at fast, so at fast the later side's own pulse outlasted the reset and set its flip-flop again. The delay is now five minimum-length inverters, which track the loop within a few percent at all three corners (about 0.8 of the loop).
+
+## Flip-flop that kept its arming node through a reset
+
+A TSPC version that cleared its arming node only when its own output was set still lost the close edge. At tt the next reference edge reached the up flip-flop 150 ps after the later fb edge, while the reset from that fb edge was still on its way, so the flip-flop saw an edge while it was set and dropped it. No local condition in the flip-flop tells such an edge from one that really comes with the up output set.
+
+## Pump charge at equal pulses
+
+With ideal, equal 150 ps up and down pulses the pump delivers 73 uA of net up current at tt (40 uA at slow), and 60 uA with 80 ps pulses. The up source node charges to VDD between pulses and gives its charge to vctrl at each turn-on, and the down source node does the opposite with less capacitance. The detector benches see this as charge at zero phase error, so the loop settles with a static phase offset of about 80 ps, where the down pulse is the longer one.
+
+## Down current at the slow corner
+
+With the edge-pulse detector the pfd and pump bench reads 199 to 261 uA of up current at slow with fb 2 to 10% slow, but only 76 to 101 uA of down current with fb 2 to 10% fast, against 140 uA. Two causes add up. The reset loop at slow takes about 450 ps from the edge pulse, while an edge pulse can last no longer than the half period of 385 ps, so an edge that comes within about 100 ps of the later edge of a pair is still lost. And the pump's own net up charge grows with the 210 ps in-phase pulses at slow to about 100 uA, which is taken from the down current. This is not fixed yet.
+
+## Switch edge skew across corners
+
+The up switch gate is driven through an inverter branch and the down switch gate through a pass-gate branch. Tuned at tt, their edges drift apart by 5 to 8 ps at slow and fast, and at slow the turn-on and turn-off skews take opposite signs, so the two branches differ in edge rate as well as in delay. A short search over the pass gate and the down driver sizes (nine points) found none with all three corners under 2 ps.
+
+## Control-node ripple with full pump pulses
+
+With the edge-pulse detector the loop at tt locks in 76 ns at 2600.006 MHz, but vctrl ripple reads 105 mV peak to peak against 7 mV with the previous detector. Folded over the reference period, vctrl dips by about 57 mV and then rises by about 36 mV within some 200 ps of the pump pulses and is flat for the rest of the cycle. The previous detector's in-phase pulses never reached the switch thresholds, so the pump hardly switched in lock. Now both switches turn fully on every cycle, and the pump's turn-on charge (the 73 uA of net up current seen with ideal equal pulses) and the offset that balances it flow through R1 into the small C2 of the loop filter as built. This is not fixed in the detector. It needs the pump's turn-on charge removed and the larger C2 of the plan.
+
+## Edge-pulse detector not taken
+
+The edge-pulse detector of the four entries above pulls in with the right sign at every corner and locked the loop at tt in 76 ns, but it reads 105 mV of vctrl ripple with the present filter, 5 to 8 ps of switch skew, 1.2 mW at tt and too little down current at slow. It was not put into the IP, and the first detector stays. The rebuilt pfd and pump bench, which reads those figures, was kept.
