@@ -4,11 +4,13 @@ meteor-lock is a 2.6 GHz integer-N charge-pump PLL for IHP SG13G2 (sg13_lv devic
 
 ```
             +---------+  refc   +-----------+ up/upb  +-------------+ vctrl +--------------+
- ref ------>| ref_buf |-------->| pfd       |-------->| cp_core     |---+-->| vco_core     |=====> out_p, out_n
-            +---------+         | + start   | dn/dnb  | + cp_amp    |   |   | + tank_ind.  |
-                                +-----------+         +-------------+   |   +--------------+
-                                  ^ fb    | hold                   loop_filter -> vctrl_test
-                                  |       +----------------------------------------> vco_core
+ ref ------>| ref_buf |-------->| pfd       |-------->| cp_core     |---+-->| vco          |=====> out_p, out_n
+            +---------+         | + start   | dn/dnb  | + cp_amp    |   |   | vco_core     |
+                                +-----------+         +-------------+   |   | + vco_ctrl   |
+                                  ^ fb    | hold                        |   | + tank_ind.  |
+                                  |       |                    loop_filter  +--------------+
+                                  |       |                     -> vctrl_test       ^
+                                  |       +-----------------------------------------+
                                   |        +-------------+                          |
                                   +--------| div2 (TSPC) |<----- div_buf (x2) <-----+
                                            +-------------+            ^ alive       |
@@ -29,7 +31,23 @@ meteor-lock is a 2.6 GHz integer-N charge-pump PLL for IHP SG13G2 (sg13_lv devic
 
 ## Results
 
-The loop now locks at tt, slow and fast, settling at vctrl 0.39 to 0.40 V. The figures below are schematic simulations with the labelled wire loads. Nothing is extracted yet. The loop and supply figures come from the decks `benches/loop.sp` and `benches/supply.sp` run directly with ngspice at each corner on the committed netlists, with the corner libraries and parameters that `signoff` uses, and read by `python3 -m meteor.post`. The start-up figures come from `signoff sim signoff/meteor_lock.toml BENCH --corner C`. Power, replica_amp_stability and divider_startup were not run again, because their blocks did not change. Rows that are not met stand on the pending list with their reasons.
+The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps) is now drawn by `layout/vco_core.py` (gdstk) and signed off on its own in `signoff/vco_core.toml`. The rest of the VCO, its bias and logic, is the schematic `vco_ctrl`, and the cell `vco` joins the two. The whole-IP configuration `signoff/meteor_lock.toml` runs the extracted core (capacitance only) inside every bench, and the other blocks as schematics with their wire-load estimates.
+
+### Drawn core
+
+`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 222.5 by 260.1 um (57,867 um2) and 744 fF of extracted wiring. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| band_covers | 2% min | 2.48 | 2.27 | 2.87 | extracted |
+
+The extracted core ran about 4% below the schematic one, mostly from the MIM bottom plates and the long trunks on the tank nodes. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. The planted layout fault (one band capacitor drawn at half its area) is an LVS mismatch. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
+
+![vco_core layout](doc/vco_core_layout.png)
+
+### Whole loop
+
+The table gives the last full set of loop runs, made on the schematic core with its wire-load estimates before the switch to the extracted core, from `benches/loop.sp` and `benches/supply.sp` run with ngspice at each corner and read by `python3 -m meteor.post`. With the reference buffer's new stages (see below), `signoff sim signoff/meteor_lock.toml loop --corner tt` on that schematic core read a lock time of 176.6 ns, 2600.00 MHz, 6.9 mV of ripple and 5.72 mW. The sign-off run on a clean clone is the first to run the extracted core at every corner, and its figures are in `build/signoff/meteor_lock/report.json`. Rows that are not met stand on the pending list with their reasons.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -37,24 +55,41 @@ The loop now locks at tt, slow and fast, settling at vctrl 0.39 to 0.40 V. The f
 | locked_frequency | 2598.7 to 2601.3 MHz | 2600.01 | 2600.05 | 2600.01 | met |
 | lock_time | 200 ns max | 157 | 207 | 172 | open at slow |
 | vctrl_ripple | 3 mV max | 7.0 | 16.2 | 6.2 | open |
-| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | not run here | | | open |
 | supply_pushing | 0.2% max | 0.51 | 1.59 | 0.37 | open |
 | power (tt only) | 8 mW max | 5.31 | | | met |
 | bias_startup | 20 ns max | 8.9 | 11.3 | 5.8 | met |
 | vco_startup | 30 ns max | 12.9 | 22.8 | 10.0 | met |
 | phase_margin, phase_noise, model_agreement | | | | | model not built |
 
-The loop prints the release of the detector's start hold. In the same runs hold fell 15.8 ns after en at tt, 27.0 ns at slow and 12.4 ns at fast, with 820 to 870 mV of differential tank swing and vctrl at 0.05 to 0.06 V. The supply figures come from runs made with the VCO core one revision earlier (the varactor-gate driver before its last resizing), whose loop figures differed by under 20 ns in lock time and 0.02 V in vctrl. The planted fault (the replica amplifier's inputs swapped) is caught by replica_amp_stability in the sign-off.
+### Reference and feedback paths
+
+A supply step moves the delay of the feedback path (div_buf, div2) far more than that of a two-inverter reference buffer, and the loop reads the difference as a phase step. The reference buffer therefore now carries copies of the feedback path's stages behind a delay trim pair. The path delay bench (`make block BENCH=path_delay CORNER=C`, schematic) drives the tank nodes with an ideal 884 mV sine and reads both delays at the corner's supply and 25 mV either side.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| difference of the two delay changes for 50 mV, ps (budget 3) | 0.98 | 1.88 | 1.30 |
+| the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
+| tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
+
+The supply bench has not been run again with these stages on the present core.
+
+### Crossing runs
+
+`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and writes `doc/crossings.md`. It has been run for the bias, VCO start-up, divider, replica amplifier, amplitude detector and path delay benches, in parts (`python3 -m meteor.crossings --benches B --jobs 2`, then `--table-only` for the table). Every block works at every crossing. Two plan budgets, not rows, are exceeded there: the bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against 15 ns (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps. vco_start's bypass release falls past its 50 ns run with worst-case passives, so that run printed no start time and is to be repeated. The detector bench has not been run there.
 
 ## Running it
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off and judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the sign-off command `signoff`. `signoff` is the project's sign-off and judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 Run the whole loop at the typical corner, printing lock time and frequency:
 
     make loop
 
-Run the tests (pytest, then the whole sign-off):
+Draw the VCO core into `build/gds/vco_core.gds` (the sign-off target does this first):
+
+    make layout
+
+Run the tests (pytest, then every configuration in `signoff/`, whole):
 
     make test
 
@@ -62,15 +97,19 @@ One bench at one corner while designing:
 
     make bench BENCH=vco_start CORNER=slow
 
-The loop bench runs 300 ns with a 5 ps maximum step and saves only the measured nodes. At tt it took 274,507 time points. Its CPU time was not recorded on the present netlists. In a `.ci/run` on a clean clone it ran past 30 minutes of wall time while eight runs shared the cores, so the loop and supply benches now allow 60 minutes.
+The loop bench runs 300 ns with a 5 ps maximum step and saves only the measured nodes. At tt it took 274,435 time points with `reltol=1e-4` and 274,621 with `reltol=3e-4` on the schematic core, so the tolerance does not set the step and stays at 1e-4. The extracted core is flat, one device per finger (335 transistors in place of about 30), and a loop run at tt with it took over 45 minutes of CPU time while other runs shared the cores. The loop and supply benches therefore allow 150 minutes. The 30-minute aim for CI is not met.
+
+The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
 
 ## Sizing search
 
 `make search` (not part of CI) runs the VCO block bench and the pump block bench at 100 Latin-hypercube samples and 30 held-out samples with another seed, at all three corners. Every sample carries the junction areas that the SG13G2 model computes from w and ng, and the wire-load estimate of 2 fF plus 0.15 fF per um of device width. One tanh network per figure is fitted to the training samples, and an artificial bee colony maximises FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P_VCO / 1 mW) under the constraints of band coverage, start-up margin, tail headroom, pushing and pump mismatch. The chosen point is then simulated. Its record is in `search/` (`samples.csv`, `networks.csv` with the held-out RMSE and R2 of every network, `choice.csv`), written by `meteor/search.py` with the command line in its first line.
 
-The recorded run (`python3 -m meteor.search --workers 5`, then `--from-samples --write --accept-misses` to write the sizes) found no point that meets every constraint. Its best point misses f_lo at tt and slow by 4 and 21 MHz and the tail headroom at slow by 14 mV, and these misses are named beside the sizes in `ip/vco_core.sp`, `ip/cp_core.sp` and `ip/tank_inductor.sp`. The held-out fits are good for the frequencies, headroom, start-up margin and pump mismatch (R2 0.91 to 0.9998) and poor for the phase-noise estimate (R2 0.46) and the pushing at slow (R2 0.84). After the search the tail mirror, the pump topology and the start window were changed, which `doc/failures.md` explains, so the block figures in `search/choice.csv` are those of the searched circuit, not of the present one. Since then the varactor-gate bypass became a transconductance driver, the core got a start kick, the bias block was redesigned and the amplitude detector was added, and the search has not been run again.
+The recorded run (`python3 -m meteor.search --workers 5`, then `--from-samples --write --accept-misses` to write the sizes) found no point that meets every constraint. Its best point misses f_lo at tt and slow by 4 and 21 MHz and the tail headroom at slow by 14 mV, and these misses are named beside the sizes in `ip/vco_core.sp`, `ip/cp_core.sp` and `ip/tank_inductor.sp`. The held-out fits are good for the frequencies, headroom, start-up margin and pump mismatch (R2 0.91 to 0.9998) and poor for the phase-noise estimate (R2 0.46) and the pushing at slow (R2 0.84). After the search the tail mirror, the pump topology and the start window were changed, which `doc/failures.md` explains, so the block figures in `search/choice.csv` are those of the searched circuit, not of the present one. Since then the varactor-gate bypass became a transconductance driver, the core got a start kick, the bias block was redesigned, the amplitude detector was added, the VCO was split into its drawn core and its control side, and the fixed tank capacitor was lowered to 1.30 pF on the extracted band. The search has not been run again, and the VCO block bench's design variables no longer reach the core, so it cannot run until they are moved.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the run that covers each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
+- `doc/crossings.md`: the crossing runs, written by `make crossings`.
+- `doc/vco_core_layout.png`: the drawn core, written by `layout/vco_core.py --png`.
