@@ -110,12 +110,12 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L2
      - The detector lost edges within about 300 ps of the previous pair and had no in-phase pulse that reached half the supply, so it did not pull in from 4% off.
      - blocks lock at tt
-     - Open. A rework with the reset taken from the flip-flops' inner nodes was tried and rejected, because it drew 1.1 mW and gave pump current of the wrong sign at slow. With the release on tank amplitude and the lock point inside the window, the present detector pulls in at every corner.
+     - Open. Two reworks were tried and not taken. One took its reset from the flip-flops' inner nodes and drew 1.1 mW with pump current of the wrong sign at slow. An edge-pulse detector pulled in with the right sign at every corner, but drew 1.2 mW, had 5 to 8 ps of switch skew and too little down current at slow, and gave 105 mV of loop ripple on the present filter. With the release on tank amplitude and the lock point inside the window, the present detector pulls in at every corner.
      - ``loop`` at every corner; the pfd and pump bench (``make block BENCH=pfd_pump``), which fails on the present detector, stands on the pending list
    * - L3
      - The loop locked at 0.05 to 0.24 V, below the lock window, because the VCO in the loop ran 3 to 4% above the block bench. The varactor-gate bypass replica damped the tank during the start window and settled slowly, so the gates were released about 0.3 V low and stayed there behind their 12 us filter.
      - blocks ripple and lock at tt
-     - The bypass is now a transconductance amplifier that copies the filtered bias onto each gate through current outputs, so it neither damps the tank nor leaves the gates off their settled value. The VCO block bench carries the loop's tank loads.
+     - The bypass is now a transconductance amplifier that copies the filtered bias onto each gate through current outputs, so it neither damps the tank nor leaves the gates off their settled value. The VCO block bench carries the loop's tank loads, and it no longer passes sizes of its own to the core, which it did until the core was split. The band is now checked on the extracted core by band_covers, 2.27 to 2.87% at the three corners.
      - ``loop`` prints ``vctrl_v`` at each corner; VCO block bench band check at each corner (``make block BENCH=vco_block``)
    * - L4
      - The phase margin is about 38 deg with the filter as built (R1 1 kohm, C1 25 pF, 0.3 pF drawn), because the varactor network loads the control node with about 3.6 pF.
@@ -145,7 +145,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L9
      - The search record described a circuit that had changed after the search, and it found no feasible point.
      - the sizing record does not hold
-     - Open. The search is to be run again on the present circuit.
+     - Open. The search is to be run again on the present circuit, once its design variables reach the split core again.
      - ``make search`` record (pending)
    * - L10
      - A block-bench configuration stood in ``signoff/`` although CI never ran it.
@@ -155,8 +155,8 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - 16
      - The two supply paths were budgeted apart, although their sum sets the first reference cycle's error.
      - blocks supply pushing
-     - Open, with L5.
-     - ``supply`` (pending)
+     - Open. The path part is now under 2 ps at every corner (L5). The supply bench does not yet print the VCO's part and the path part beside push_pct.
+     - ``supply`` (pending); the path delay bench
    * - 17
      - A precharge ended on an fb edge, not when C1 was charged, and a bias-level driver is far too slow for 90 pF.
      - blocks lock time at slow
@@ -175,5 +175,5 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - 20
      - The long runs exceed the 30-minute CI aim once the drawn core, the agreement runs and the faults are added.
      - erodes the CI aim
-     - The loop still runs 300 ns while the lock time at slow is above 200 ns. It is to be cut to 250 ns once every corner locks within the budget.
-     - signoff's time per bench
+     - The loop still runs 300 ns while the lock time at slow is above 200 ns. It is to be cut to 250 ns once every corner locks within the budget. The extracted core, flat with one device per finger, more than doubled the loop's CPU time, and the CI aim is not met.
+     - signoff's time per bench, recorded in the README
