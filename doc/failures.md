@@ -123,3 +123,7 @@ With the edge-pulse detector the loop at tt locks in 76 ns at 2600.006 MHz, but 
 ## Edge-pulse detector not taken
 
 The edge-pulse detector of the four entries above pulls in with the right sign at every corner and locked the loop at tt in 76 ns, but it reads 105 mV of vctrl ripple with the present filter, 5 to 8 ps of switch skew, 1.2 mW at tt and too little down current at slow. It was not put into the IP, and the first detector stays. The rebuilt pfd and pump bench, which reads those figures, was kept.
+
+## Re-dimensioned filter and precharge not taken yet
+
+A filter of 450 ohm, 90 pF and 2 pF drawn, with a 35 ohm follower that precharges C1 while hold is high and a precharge-done delay that gates the divider with alive, locked the schematic loop (old core sizes, estimated wire loads) in 65 ns at tt and fast with 1.8 and 2.1 mV of ripple. At slow it released at 0.32 V and then held a false point, with fb about 420 ps after ref and the detector giving one wide pulse each cycle, which summed to zero charge and left 190 mV of ripple on vctrl. Three faults were met on the way. A replica mirrored from the amplifier's bias node loaded that node and crept for 40 ns, so it now mirrors the pump's bias. With the driver off, three of its nodes were joined only to off transistors and the operating point failed at slow, so each is now tied to a rail. The loop calculation behind it took its Kvco from a VCO block bench that still passed other core sizes. The filter is not in the IP until it has been run with the extracted core and a detector that re-arms in time at slow.
