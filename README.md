@@ -47,7 +47,7 @@ The extracted core ran about 4% below the schematic one, mostly from the MIM bot
 
 ### Whole loop
 
-The table gives the last full set of loop runs, made on the schematic core with its wire-load estimates before the switch to the extracted core, from `benches/loop.sp` and `benches/supply.sp` run with ngspice at each corner and read by `python3 -m meteor.post`. With the reference buffer's new stages (see below), `signoff sim signoff/meteor_lock.toml loop --corner tt` on that schematic core read a lock time of 176.6 ns, 2600.00 MHz, 6.9 mV of ripple and 5.72 mW. The sign-off run on a clean clone is the first to run the extracted core at every corner, and its figures are in `build/signoff/meteor_lock/report.json`. Rows that are not met stand on the pending list with their reasons.
+The table gives the last full set of loop runs, made on the schematic core with its wire-load estimates before the switch to the extracted core, from `benches/loop.sp` and `benches/supply.sp` run with ngspice at each corner and read by `python3 -m meteor.post`. With the reference buffer's new stages (see below), `signoff sim signoff/meteor_lock.toml loop --corner tt` on that schematic core read a lock time of 176.6 ns, 2600.00 MHz, 6.9 mV of ripple and 5.72 mW. With the extracted core in its place (`signoff sim signoff/meteor_lock.toml loop --corner tt --samples 0`) the loop at tt locked in 135.7 ns at 2600.00 MHz and vctrl 0.353 V, with 7.5 mV of ripple and 5.72 mW, and hold fell 15.8 ns after en with 877 mV of tank swing. The sign-off run on a clean clone is the first to run the extracted core at slow and fast, and its figures are in `build/signoff/meteor_lock/report.json`. Rows that are not met stand on the pending list with their reasons.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
