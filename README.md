@@ -41,7 +41,7 @@ The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps
 |---|---|---|---|---|---|
 | band_covers | 2% min | 2.48 | 2.27 | 2.87 | extracted |
 
-The extracted core ran about 4% below the schematic one, mostly from the MIM bottom plates and the long trunks on the tank nodes. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. The planted layout fault (one band capacitor drawn at half its area) is an LVS mismatch. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
+The extracted core ran about 4% below the schematic one. The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. The planted layout fault (one band capacitor drawn at half its area) is an LVS mismatch. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
