@@ -23,7 +23,7 @@ CROSSINGS = {
 # figures shown for each bench, with the row or budget they are read against
 FIGURES = {
     "bias_start": (["start_ns"], "start-up row 20 ns, budget 15 ns"),
-    "vco_start": (["start_ns", "quiet_start_ns"], "start-up row, 30 ns"),
+    "vco_start": (["start_ns", "quiet_start_ns", "f_mhz"], "start-up row 30 ns; at vctrl 0 under 2548 MHz"),
     "div_start": (["start_ns"], "start-up row, 20 ns"),
     "cp_stability": (["pm_deg"], "stability row, 45 deg"),
     "amp_det": (["release_amp_mv", "quiet_alive"], "about 200 mV, 0 on a common-mode step"),

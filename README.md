@@ -75,7 +75,7 @@ The supply bench has not been run again with these stages on the present core.
 
 ### Crossing runs
 
-`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and writes `doc/crossings.md`. It has been run for the bias, VCO start-up, divider, replica amplifier, amplitude detector and path delay benches, in parts (`python3 -m meteor.crossings --benches B --jobs 2`, then `--table-only` for the table). Every block works at every crossing. Two plan budgets, not rows, are exceeded there: the bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against 15 ns (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps. vco_start's bypass release falls past its 50 ns run with worst-case passives, so that run printed no start time and is to be repeated. The detector bench has not been run there.
+`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and writes `doc/crossings.md`. It was run in parts (`python3 -m meteor.crossings --benches B --jobs 2` for each bench, vco_start at fast with worst-case passives once more with its bypass release allowed past the run, then `--table-only` for the table). The bias, divider, replica amplifier and amplitude detector work at every crossing, and the VCO starts in 12 to 20 ns. The detector block bench fails at every crossing, as it does at the corners. Four cases are open and listed. With slow transistors and best-case passives the VCO at vctrl 0 sits at 2556 MHz, 1.7% below 2.6 GHz, where acquisition from ground needs 2%. With fast transistors and worst-case passives it sits at 2320 MHz on code 10, and its reach to 2.6 GHz there has not been checked. The bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against the 15 ns budget (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps.
 
 ## Running it
 

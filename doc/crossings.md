@@ -16,11 +16,14 @@ This copy was written with `--table-only` from the run folders under build/cross
 | Bench | Read against | Figure | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
 |---|---|---|---|---|---|---|
 | bias_start | start-up row 20 ns, budget 15 ns | start_ns | 11.47 | 15.73 | 14.24 | 11.86 |
-| vco_start | start-up row, 30 ns | start_ns | 19.41 | 12.28 | missing | 17.73 |
-| vco_start | start-up row, 30 ns | quiet_start_ns | 19.56 | 12.41 | 14.15 | 17.88 |
+| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | start_ns | 19.41 | 12.28 | 14 | 17.73 |
+| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | quiet_start_ns | 19.56 | 12.41 | 14.15 | 17.88 |
+| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | f_mhz | 2491 | 2457 | 2320 | 2556 |
 | div_start | start-up row, 20 ns | start_ns | 1.952 | 1.097 | 1.081 | 2.693 |
 | cp_stability | stability row, 45 deg | pm_deg | 67.45 | 70.28 | 66.7 | 66.9 |
 | amp_det | about 200 mV, 0 on a common-mode step | release_amp_mv | 302.8 | 488.5 | 495.2 | 310.3 |
 | amp_det | about 200 mV, 0 on a common-mode step | quiet_alive | 0 | 0 | 0 | 0 |
 | path_delay | under 3 ps, 2 periods | path_skew_ps | 2.39 | 0.44 | 1.21 | 3.075 |
 | path_delay | under 3 ps, 2 periods | fb_periods | 2.002 | 2.001 | 2 | 2.002 |
+| pfd_block | re-arm 150 ps, skew 2 ps | reset_ps | failed | failed | failed | failed |
+| pfd_block | re-arm 150 ps, skew 2 ps | skew_ps | failed | failed | failed | failed |
