@@ -47,19 +47,24 @@ The extracted core ran about 4% below the schematic one. The extraction puts abo
 
 ### Whole loop
 
-The table gives the last full set of loop runs, made on the schematic core with its wire-load estimates before the switch to the extracted core, from `benches/loop.sp` and `benches/supply.sp` run with ngspice at each corner and read by `python3 -m meteor.post`. With the reference buffer's new stages (see below), `signoff sim signoff/meteor_lock.toml loop --corner tt` on that schematic core read a lock time of 176.6 ns, 2600.00 MHz, 6.9 mV of ripple and 5.72 mW. With the extracted core in its place (`signoff sim signoff/meteor_lock.toml loop --corner tt --samples 0`) the loop at tt locked in 135.7 ns at 2600.00 MHz and vctrl 0.353 V, with 7.5 mV of ripple and 5.72 mW, and hold fell 15.8 ns after en with 877 mV of tank swing. The sign-off run on a clean clone is the first to run the extracted core at slow and fast, and its figures are in `build/signoff/meteor_lock/report.json`. Rows that are not met stand on the pending list with their reasons.
+The table gives the figures of `.ci/run` on a clean clone with an empty HOME (commit "Shunt option for the extracted core's operating point at slow", 2026-12-23), in which `signoff run signoff/meteor_lock.toml` ran every bench with the extracted VCO core and the other blocks as schematics. That run ended in SIGNOFF FAIL for one reason: the pending row for lock_time had nothing left under it, because the loop now locks within 200 ns at every corner, and the row has since been removed. Every other failure was on the pending list. `signoff run signoff/vco_core.toml` in the same run ended in SIGNOFF PASS, with the planted layout fault caught. Rows that are not met stand on the pending list with their reasons.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | locks_typical, locks | 1 | 1 | 1 | 1 | met |
-| locked_frequency | 2598.7 to 2601.3 MHz | 2600.01 | 2600.05 | 2600.01 | met |
-| lock_time | 200 ns max | 157 | 207 | 172 | open at slow |
-| vctrl_ripple | 3 mV max | 7.0 | 16.2 | 6.2 | open |
-| supply_pushing | 0.2% max | 0.51 | 1.59 | 0.37 | open |
-| power (tt only) | 8 mW max | 5.31 | | | met |
+| locked_frequency | 2598.7 to 2601.3 MHz | 2600.004 | 2600.051 | 2600.000 | met |
+| lock_time | 200 ns max | 135.6 | 172.6 | 118.2 | met |
+| vctrl_ripple | 3 mV max | 7.5 | 12.8 | 7.2 | open |
+| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 6.1, 8.1, 10.3, 9.3, 12.6 | | | open |
+| supply_pushing | 0.2% max | 0.188 | 0.228 | 0.141 | open at slow |
+| power (tt only) | 8 mW max | 5.72 | | | met |
+| replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met |
 | bias_startup | 20 ns max | 8.9 | 11.3 | 5.8 | met |
-| vco_startup | 30 ns max | 12.9 | 22.8 | 10.0 | met |
+| vco_startup | 30 ns max | 12.7 | 22.2 | 9.9 | met |
+| divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met |
 | phase_margin, phase_noise, model_agreement | | | | | model not built |
+
+The loop settles at vctrl 0.353, 0.340 and 0.387 V at tt, slow and fast, inside the 0.3 to 0.45 V the plan asks for. Hold falls 15.8, 26.6 and 12.4 ns after en, with vctrl still at its clamp (0.05 to 0.06 V), because C1 has no precharge yet. Before the switch to the extracted core, on the schematic core with its wire-load estimates and the first reference buffer, the same rows read lock times of 157, 207 and 172 ns, ripple of 7.0, 16.2 and 6.2 mV and supply pushing of 0.51, 1.59 and 0.37%. The reference path's new stages are the main change between the two pushing figures, but the core changed with them, and the supply bench does not split the two parts yet.
 
 ### Reference and feedback paths
 
@@ -71,7 +76,7 @@ A supply step moves the delay of the feedback path (div_buf, div2) far more than
 | the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
 | tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
 
-The supply bench has not been run again with these stages on the present core.
+The supply bench with these stages and the extracted core reads 0.188, 0.228 and 0.141% at tt, slow and fast (the sign-off run above).
 
 ### Crossing runs
 
@@ -97,7 +102,7 @@ One bench at one corner while designing:
 
     make bench BENCH=vco_start CORNER=slow
 
-The loop bench runs 300 ns with a 5 ps maximum step and saves only the measured nodes. At tt it took 274,435 time points with `reltol=1e-4` and 274,621 with `reltol=3e-4` on the schematic core, so the tolerance does not set the step and stays at 1e-4. The extracted core is flat, one device per finger (335 transistors in place of about 30), and a loop run at tt with it took over 45 minutes of CPU time while other runs shared the cores. The loop and supply benches therefore allow 150 minutes. The 30-minute aim for CI is not met.
+The loop bench runs 300 ns with a 5 ps maximum step and saves only the measured nodes. At tt it took 274,435 time points with `reltol=1e-4` and 274,621 with `reltol=3e-4` on the schematic core, so the tolerance does not set the step and stays at 1e-4. The extracted core is flat, one device per finger (335 transistors in place of about 30), so each loop run now takes about 50 minutes of CPU time. The loop and supply benches allow 150 minutes. The whole `.ci/run` on a clean clone took 91 minutes of wall time on 8 cores (535 CPU-minutes), against the 30-minute aim.
 
 The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
 
