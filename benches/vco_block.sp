@@ -1,7 +1,8 @@
 meteor-lock VCO block: bypass landing, tuning curve, pushing, start-up margin, headroom and phase-noise estimate
 
-* design variables, overridden by the sizing search
-.param wn=36u wp=96u wt=480u wv=310u cf=1.31p lind=2.7n
+* tank inductance, overridden by the sizing search; the core's sizes are the defaults on its
+* .subckt line
+.param lind=2.7n
 .param vdd_run={vdd}
 
 * control points: ground, the lock window's floor, quarter, middle, three quarters, top

@@ -115,7 +115,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L3
      - The loop locked at 0.05 to 0.24 V, below the lock window, because the VCO in the loop ran 3 to 4% above the block bench. The varactor-gate bypass replica damped the tank during the start window and settled slowly, so the gates were released about 0.3 V low and stayed there behind their 12 us filter.
      - blocks ripple and lock at tt
-     - The bypass is now a transconductance amplifier that copies the filtered bias onto each gate through current outputs, so it neither damps the tank nor leaves the gates off their settled value. The VCO block bench carries the loop's tank loads, and it no longer passes sizes of its own to the core, which it did until the core was split. The band is now checked on the extracted core by band_covers, 2.27 to 2.87% at the three corners.
+     - The bypass is now a transconductance amplifier that copies the filtered bias onto each gate through current outputs, so it neither damps the tank nor leaves the gates off their settled value. The VCO block bench carries the loop's tank loads, and it no longer passes sizes of its own to the core, which it did until the core was split. The band is now checked on the extracted core by band_covers, 2.23 to 2.82% at the three corners.
      - ``loop`` prints ``vctrl_v`` at each corner; VCO block bench band check at each corner (``make block BENCH=vco_block``)
    * - L4
      - The phase margin is about 38 deg with the filter as built (R1 1 kohm, C1 25 pF, 0.3 pF drawn), because the varactor network loads the control node with about 3.6 pF.

@@ -6,11 +6,12 @@ entered as failed and makes the command exit non-zero.
 """
 
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from meteor import search
 
 CONFIG = "benches/crossings.toml"
 CROSSINGS = {
@@ -31,23 +32,13 @@ FIGURES = {
     "pfd_block": (["reset_ps", "skew_ps"], "re-arm 150 ps, skew 2 ps"),
 }
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
 def figures_of(folder):
-    """Every 'name = number' line of the run's post log, or of its ngspice log when it has none."""
+    """Every 'name = number' line of the run's ngspice log, then of its post log, which wins."""
     found = {}
     for name in ("run.log", "post.log"):
         path = folder / name
-        if not path.exists():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                try:
-                    found[match[1]] = float(match[2])
-                except ValueError:
-                    continue
+        if path.exists():
+            found.update(search.figures_of(path.read_text(errors="replace")))
     return found
 
 

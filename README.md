@@ -35,13 +35,15 @@ The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps
 
 ### Drawn core
 
-`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 222.5 by 260.1 um (57,867 um2) and 744 fF of extracted wiring. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads.
+`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS, in the clean-clone `.ci/run` at commit "Shunt option for the extracted core's operating point at slow" and again in the tree after the band bench took the built filter values: zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 222.5 by 260.1 um (57,867 um2) and 744 fF of extracted wiring. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_covers | 2% min | 2.48 | 2.27 | 2.87 | extracted |
+| band_covers | 2% min | 2.43 | 2.23 | 2.82 | extracted |
 
-The extracted core ran about 4% below the schematic one. The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. The planted layout fault (one band capacitor drawn at half its area) is an LVS mismatch. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
+The figures are from the run in the tree. With the planned filter values on the bench's control node (450 ohm, 2 pF) the clean-clone run read 2.48, 2.27 and 2.87%.
+
+With the searched 1.51 pF the extracted core ran about 4% below the schematic one on the same bench at tt (2448 and 2597 MHz at the window's ends, against 2546 and 2723 MHz from `signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`). The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. The planted layout fault (one band capacitor drawn at half its area) is an LVS mismatch. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
 
 ![vco_core layout](doc/vco_core_layout.png)
 

@@ -127,3 +127,11 @@ The edge-pulse detector of the four entries above pulls in with the right sign a
 ## Re-dimensioned filter and precharge not taken yet
 
 A filter of 450 ohm, 90 pF and 2 pF drawn, with a 35 ohm follower that precharges C1 while hold is high and a precharge-done delay that gates the divider with alive, locked the schematic loop (old core sizes, estimated wire loads) in 65 ns at tt and fast with 1.8 and 2.1 mV of ripple. At slow it released at 0.32 V and then held a false point, with fb about 420 ps after ref and the detector giving one wide pulse each cycle, which summed to zero charge and left 190 mV of ripple on vctrl. Three faults were met on the way. A replica mirrored from the amplifier's bias node loaded that node and crept for 40 ns, so it now mirrors the pump's bias. With the driver off, three of its nodes were joined only to off transistors and the operating point failed at slow, so each is now tied to a rail. The loop calculation behind it took its Kvco from a VCO block bench that still passed other core sizes. The filter is not in the IP until it has been run with the extracted core and a detector that re-arms in time at slow.
+
+## Operating point with the extracted core at slow
+
+The first loop run at slow with the extracted core stopped before its transient, after dynamic gmin stepping, true gmin stepping and source stepping had all failed (timestep too small), while tt and fast converged. The extracted core has no node held by capacitors alone, and the cause was not found further. The sign-off's ngspice options now add rshunt=1e12, 1 Tohm from every node to ground, about 1 pA at the supply, and the operating point converges at every corner.
+
+## Band bench filter values
+
+The vco_band bench held its control node through 450 ohm and 2 pF, the planned filter, where the loop filter as built has 1 kohm and 0.3 pF drawn. With the built values band_covers reads 2.43, 2.23 and 2.82% at tt, slow and fast, against 2.48, 2.27 and 2.87% before.
