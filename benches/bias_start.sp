@@ -34,7 +34,7 @@ xmp out gp vtail vtail sg13_lv_pmos w={2*wp} l=0.13u ng={2*max(1,floor(wp/wf+0.5
 xrgp gp vbp vss rppd w=0.5u l={5e3/260*0.5u/2}
 xmlo out kc vss vss sg13_lv_nmos w={2*wcl} l=0.13u
 * output clamps' release, about 8 ns after en
-xkr en kd vss rhigh w=0.5u l={rkick/1470*0.46u}
+xkr en kd vss rppd w=0.5u l={rkick/260*0.5u}
 xkc kd vss cap_cmim w=14u l=14u
 xkn1 kc en kn vss sg13_lv_nmos w=1u l=0.13u
 xkn2 kn kd vss vss sg13_lv_nmos w=1u l=0.13u
