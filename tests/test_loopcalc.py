@@ -33,6 +33,38 @@ def test_type_two_margin_is_the_zero_phase():
     assert pm == pytest.approx(pm_expected, abs=1e-6)
 
 
+def test_third_order_peak_margin():
+    # With C2 the phase peaks at wc = 1/sqrt(tz tp), where the margin is
+    # atan(sqrt(b)) - atan(1/sqrt(b)) with b = (C1 + C2)/C2. The pump current is set so
+    # that the loop crosses there.
+    r1, c1, c2 = 450.0, 90e-12, 2e-12
+    b = (c1 + c2) / c2
+    wc = np.sqrt(b) / (r1 * c1)
+    k = wc ** 2 * (c1 + c2) / np.sqrt(b)
+    loop = type_two(c2=c2, icp=k * loopcalc.DIVIDE / KVCO)
+    fc, pm = loopcalc.phase_margin(loop)
+    assert fc == pytest.approx(wc / (2 * np.pi), rel=1e-6)
+    assert pm == pytest.approx(np.degrees(np.arctan(np.sqrt(b)) - np.arctan(1 / np.sqrt(b))), abs=1e-6)
+    # either side of the peak the margin is lower
+    assert loopcalc.phase_margin(type_two(c2=c2, icp=2 * loop.icp))[1] < pm
+    assert loopcalc.phase_margin(type_two(c2=c2, icp=loop.icp / 2))[1] < pm
+
+
+def test_doubled_pump_moves_the_margin():
+    # type two: twice Icp raises the crossover and the zero's phase at it
+    _, pm = loopcalc.phase_margin(type_two())
+    fc2, pm2 = loopcalc.phase_margin(type_two(icp=2 * ICP))
+    assert fc2 == pytest.approx(analytic(type_two(icp=2 * ICP))[0], rel=1e-6)
+    assert pm2 > pm + 5
+
+    # the loop as built at tt, past its peak: twice Icp costs margin
+    loop = loopcalc.corner_loop("tt", loopcalc.BUILT)
+    fc, pm = loopcalc.phase_margin(loop)
+    fc2, pm2 = loopcalc.phase_margin(loopcalc.replace(loop, icp=2 * loop.icp))
+    assert fc2 > 1.3 * fc
+    assert pm2 < pm - 3
+
+
 def test_divider_and_pump_scale_the_gain():
     # doubling N halves the gain, as halving Icp does
     fc_n, pm_n = loopcalc.phase_margin(type_two(divide=4))
@@ -58,9 +90,26 @@ def test_ripple_capacitor_and_network_cost_margin():
     assert pm > pm_c2 > pm_net
 
 
+def test_ripple_attenuation_of_a_single_section():
+    # network resistors at zero and no middle plate: vctrl is the varactor node
+    loop = type_two(r_network=0.0, c_network=0.0, network=True)
+    assert loopcalc.ripple_attenuation(loop) == pytest.approx(0.0, abs=1e-9)
+    # a bare C2 behind one 250 ohm section: a first-order divider
+    loop = type_two(c2=2e-12, r1=1e15, r_network=125.0, c_network=0.0)
+    w = 2 * np.pi * loopcalc.RIPPLE
+    expected = 20 * np.log10(abs(1 + 1j * w * 250.0 * 2e-12))
+    assert loopcalc.ripple_attenuation(loop) == pytest.approx(expected, rel=1e-6)
+
+
 def test_no_crossing_fails():
     with pytest.raises(ValueError):
         loopcalc.crossover(type_two(icp=1e-15))
+
+
+def test_candidates_hold_the_floors():
+    for lowest, filt, margins in loopcalc.candidates((450.0,), (90e-12,), (2e-12,)):
+        assert lowest >= loopcalc.MARGIN_FLOOR
+        assert set(margins) == set(loopcalc.CORNERS)
 
 
 def test_printout_names_its_command():

@@ -135,3 +135,11 @@ The first loop run at slow with the extracted core stopped before its transient,
 ## Band bench filter values
 
 The vco_band bench held its control node through 450 ohm and 2 pF, the planned filter, where the loop filter as built has 1 kohm and 0.3 pF drawn. With the built values band_covers reads 2.43, 2.23 and 2.82% at tt, slow and fast, against 2.48, 2.27 and 2.87% before.
+
+## Loop margin of the filter as built
+
+The loop calculation on the present circuit, with the schematic core at the loop's lock point, gives the filter as built (R1 1 kohm, C1 25 pF, C2 0.3 pF drawn) a phase margin of 38 to 40 deg, against the 50 deg row, and only 32 to 34 dB between the varactor node and vctrl at 5.2 GHz. The drawn C2 is small beside what already hangs on vctrl: the pump and its amplifier add 0.2 to 0.45 pF, and the network and varactors add about 2.6 pF seen through 250 ohm steps. The plan's filter (450 ohm, 90 pF, 2 pF) gives 55 to 57 deg and over 41 dB at every corner in the same calculation. It is not in the IP yet.
+
+## Control gain seen by the loop
+
+The loop calculation first took Kvco from the slope of the VCO block bench's tuning curve, where each point is a run of its own with the varactor gates landed by the bypass at that control voltage. A 10 mV step on vctrl with the core oscillating reads 10 to 14% less (537 against 622 MHz/V at tt, 595 against 661 MHz/V at slow, 552 against 625 MHz/V at fast). Probing the gates at tt showed that they follow under 1% of the step, so the coupling of the gates to the tank is not the cause, and the difference was not traced further. The calculation takes the step's figure, since the loop moves vctrl without landing the gates again, and its spread tables cover 400 to 800 MHz/V.
