@@ -5,6 +5,7 @@ meteor_lock loop: whole IP from en rising with vctrl at ground
 .include ../ip/cp_core.sp
 .include ../ip/cp_amp.sp
 .include ../ip/loop_filter.sp
+.include ../ip/precharge.sp
 .include ../ip/bias.sp
 .include ../ip/vco_core.sp
 .include ../ip/vco_ctrl.sp
@@ -22,9 +23,9 @@ vdd_ip vdd 0 {vdd}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
-tran 5p 300n 0 5p
-write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
+save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold) v(xdut.vc1)
+tran 5p 250n 0 5p
+write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold) v(xdut.vc1)
 let points = length(time)
 echo "tran_points = $&points"
 rusage totaltime

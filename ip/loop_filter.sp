@@ -1,19 +1,24 @@
 * second-order loop filter with enable clamp and test tap
-.subckt loop_filter vctrl vtest en vdd vss
+.subckt loop_filter vctrl vc1 vtest en vdd vss
 
 * enable
 xmenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum inverter, static signal
 xmenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * zero
-xr1 vctrl nz vss rppd w=2u l=7.7u ; 1 kohm at 260 ohm/sq
-xc1a nz vss cap_cmim w=64.5u l=64.5u ; C1 is four 6.25 pF plates, 25 pF in all
-xc1b nz vss cap_cmim w=64.5u l=64.5u
-xc1c nz vss cap_cmim w=64.5u l=64.5u
-xc1d nz vss cap_cmim w=64.5u l=64.5u
+xr1 vctrl vc1 vss rppd w=4u l=6.65u ; 450 ohm with both contacts
+* C1 is six 15 pF plates, 90 pF in all. The precharge block drives vc1 directly, because
+* through R1 the time constant would be ten times longer.
+xc1a vc1 vss cap_cmim w=100u l=100u
+xc1b vc1 vss cap_cmim w=100u l=100u
+xc1c vc1 vss cap_cmim w=100u l=100u
+xc1d vc1 vss cap_cmim w=100u l=100u
+xc1e vc1 vss cap_cmim w=100u l=100u
+xc1f vc1 vss cap_cmim w=100u l=100u
 
 * ripple capacitor, drawn part of C2
-xc2 vctrl vss cap_cmim w=14.1u l=14.1u ; 0.3 pF, the varactor network adds the rest
+* The varactor network adds about 1 pF of its own and the varactors sit behind it.
+xc2 vctrl vss cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * clamp while en is low
 * Long channel keeps the off leakage at fast and hot far below the pump's mismatch current.
@@ -24,5 +29,6 @@ xmclamp vctrl en_b vss vss sg13_lv_nmos w=1u l=0.5u
 xrtap vctrl vtest vss rhigh w=0.5u l=470u ; 1.5 Mohm at about 1470 ohm/sq
 
 * wire loads, 2 fF + 0.15 fF/um
-cw_nz nz vss 2.3f
+cw_en_b en_b vss 2.4f
+cw_vc1 vc1 vss 2.6f
 .ends loop_filter
