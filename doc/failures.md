@@ -143,3 +143,7 @@ The loop calculation on the present circuit, with the schematic core at the loop
 ## Control gain seen by the loop
 
 The loop calculation first took Kvco from the slope of the VCO block bench's tuning curve, where each point is a run of its own with the varactor gates landed by the bypass at that control voltage. A 10 mV step on vctrl with the core oscillating reads 10 to 14% less (537 against 622 MHz/V at tt, 595 against 661 MHz/V at slow, 552 against 625 MHz/V at fast). Probing the gates at tt showed that they follow under 1% of the step, so the coupling of the gates to the tank is not the cause, and the difference was not traced further. The calculation takes the step's figure, since the loop moves vctrl without landing the gates again, and its spread tables cover 400 to 800 MHz/V.
+
+## Re-dimensioned filter without the precharge at slow
+
+The filter of 450 ohm, 90 pF and 2 pF was first run in the loop with the extracted core and no precharge (vctrl from ground, divider on the amplitude detector alone). It locked at tt in 156 ns and at fast in 88 ns with 1.6 and 1.7 mV of ripple, but at slow it had not locked after 300 ns. The VCO was still 2 to 4% slow between 180 and 230 ns and then wandered about 1% either side, with 124 mV of ripple. The detector's pull-in current at slow is small (16 to 53 uA up with fb 2 to 10% slow on the detector and pump bench), and 90 pF takes far longer than 25 pF to charge on it. With the precharge in place the same loop locks at slow in 78 ns, because C1 starts near the lock point and the detector only has to correct the remaining phase. The pull-in at slow is still the detector's weakness, which the pending list keeps.
