@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 Review of the first landing
 ---------------------------
 
-The first landing was reviewed as a design review would, reading every netlist, bench and configuration and the loop waveforms at every corner. Its findings, and a second reading of the revised plan (cases 16 to 20), are below. Where the last column names a run, that run was made on the schematic in this project. Rows marked open stand on the pending list.
+The first landing was reviewed as a design review would, reading every netlist, bench and configuration and the loop waveforms at every corner. Its findings, and a second reading of the revised plan (cases 16 to 20), are below. Where the last column names a run, that run was made in this project. The sign-off benches run the extracted VCO core and the block benches the schematic. Rows marked open stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +120,8 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L4
      - The phase margin is about 38 deg with the filter as built (R1 1 kohm, C1 25 pF, 0.3 pF drawn), because the varactor network loads the control node with about 3.6 pF.
      - blocks phase margin
-     - Open. The filter is to be re-dimensioned (R1 about 450 ohm, C1 about 90 pF with a precharge at enable, drawn C2 about 2 pF) from a loop calculation on simulated Icp, Kvco and control-node capacitance.
-     - model bench (not built yet, pending)
+     - The loop calculation (``meteor/loopcalc.py``, printout in ``doc/loop_calc.txt``) on Icp, Kvco and control-node capacitance simulated at each corner with the schematic core gave the first filter 38 to 40 deg and the plan's filter 55.5 to 57 deg. The filter is now 450 ohm, 90 pF and 2 pF drawn, and C1 is precharged at enable (case 17).
+     - the loop calculation; ``loop`` at every corner; model bench (not built yet, pending)
    * - L5
      - Supply pushing is carried by the unequal reference and feedback paths, not by the VCO.
      - blocks supply pushing
@@ -160,8 +160,8 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - 17
      - A precharge ended on an fb edge, not when C1 was charged, and a bias-level driver is far too slow for 90 pF.
      - blocks lock time at slow
-     - Open, with L4. The present C1 of 25 pF has no precharge.
-     - ``loop`` prints ``release_vctrl_v``
+     - A source follower of about 35 ohm output resistance, with its gate one replica Vgs above a copy of the pump's bias current in 4.1 kohm, drives C1 while en and hold are both high. The divider, and with it the detector's two-edge hold, waits for a precharge-done delay (en through 100 kohm into 0.36 pF, about 28 ns at tt) as well as for the tank amplitude. Without the precharge the re-dimensioned filter did not lock at slow within 300 ns.
+     - ``loop`` prints ``release_ns`` and ``release_vctrl_v`` at every corner
    * - 18
      - A filtered bias node left off its settled value when the bypass opens drifts for microseconds.
      - erodes lock and frequency
@@ -170,10 +170,10 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - 19
      - The varactor network and drawn C2 as first planned gave only 33 dB at 5.2 GHz, and 10 ps of complement skew gives several millivolts of ripple.
      - blocks ripple
-     - Open, with L4. The switching skew target is 2 ps at the switch gates.
-     - ``loop`` ripple (pending); the pfd and pump bench (pending)
+     - The drawn C2 is now 2 pF, and the loop calculation gives 41.5 to 46.6 dB from the varactor node to vctrl at 5.2 GHz. The switching skew target of 2 ps at the switch gates is still open with the detector.
+     - ``loop`` ripple at every corner and on the five samples; the pfd and pump bench (pending)
    * - 20
      - The long runs exceed the 30-minute CI aim once the drawn core, the agreement runs and the faults are added.
      - erodes the CI aim
-     - The loop still runs 300 ns while the lock time at slow is above 200 ns. It is to be cut to 250 ns once every corner locks within the budget. The extracted core, flat with one device per finger, more than doubled the loop's CPU time, and the CI aim is not met.
+     - With the precharge every corner locks well inside the budget, so the loop now runs 250 ns and the supply square starts at 200 ns in a 300 ns run. The extracted core, flat with one device per finger, still more than doubles the loop's CPU time, and the CI aim is not met.
      - signoff's time per bench, recorded in the README

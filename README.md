@@ -104,7 +104,7 @@ One bench at one corner while designing:
 
     make bench BENCH=vco_start CORNER=slow
 
-The loop bench runs 300 ns with a 5 ps maximum step and saves only the measured nodes. At tt it took 274,435 time points with `reltol=1e-4` and 274,621 with `reltol=3e-4` on the schematic core, so the tolerance does not set the step and stays at 1e-4. The extracted core is flat, one device per finger (335 transistors in place of about 30), so each loop run now takes about 50 minutes of CPU time. The loop and supply benches allow 150 minutes. The whole `.ci/run` on a clean clone took 91 minutes of wall time on 8 cores (535 CPU-minutes), against the 30-minute aim.
+The loop bench runs 250 ns with a 5 ps maximum step and saves only the measured nodes, and the supply bench starts its square at 200 ns in a 300 ns run. Both were 300 and 400 ns before the precharge brought every corner's lock time under 100 ns. At tt it took 274,435 time points with `reltol=1e-4` and 274,621 with `reltol=3e-4` on the schematic core, so the tolerance does not set the step and stays at 1e-4. The extracted core is flat, one device per finger (335 transistors in place of about 30), so each loop run now takes about 50 minutes of CPU time. The loop and supply benches allow 150 minutes. The whole `.ci/run` on a clean clone took 91 minutes of wall time on 8 cores (535 CPU-minutes), against the 30-minute aim.
 
 The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
 

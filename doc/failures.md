@@ -147,3 +147,7 @@ The loop calculation first took Kvco from the slope of the VCO block bench's tun
 ## Re-dimensioned filter without the precharge at slow
 
 The filter of 450 ohm, 90 pF and 2 pF was first run in the loop with the extracted core and no precharge (vctrl from ground, divider on the amplitude detector alone). It locked at tt in 156 ns and at fast in 88 ns with 1.6 and 1.7 mV of ripple, but at slow it had not locked after 300 ns. The VCO was still 2 to 4% slow between 180 and 230 ns and then wandered about 1% either side, with 124 mV of ripple. The detector's pull-in current at slow is small (16 to 53 uA up with fb 2 to 10% slow on the detector and pump bench), and 90 pF takes far longer than 25 pF to charge on it. With the precharge in place the same loop locks at slow in 78 ns, because C1 starts near the lock point and the detector only has to correct the remaining phase. The pull-in at slow is still the detector's weakness, which the pending list keeps.
+
+## Steering pump with the present detector
+
+A current-steering version of cp_core, with each source always on and steered between vctrl and the replica node, brought the net current at equal ideal 150 ps pulses from 72, 40 and 114 uA at tt, slow and fast to under 2 uA on its block benches, with 53 to 57 deg in the replica loop (a 2 pF capacitor on rep and 2 kohm from rep to vctrl). In the loop with the extracted core, the new filter and the precharge, it locked at slow in 73 ns with 5.1 mV of ripple and f_avg 2601.3 MHz, and at tt only after 230 ns with 20 mV of ripple and f_avg 2599.0 MHz. With the switched-source pump the same loop reads 1.7 and 2.6 mV. The present detector's in-phase pulses do not reach the switch thresholds, so near lock it has a dead zone. The switched-source pump's turn-on charge gave the loop a steady net current that held it at one edge of that zone, and without it the loop wanders across the zone. The steering pump is not in the IP. It waits for a detector whose in-phase pulses reach the rails at every corner.
