@@ -126,7 +126,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
      - Supply pushing is carried by the unequal reference and feedback paths, not by the VCO.
      - blocks supply pushing
      - The reference edge now passes copies of the feedback path's stages (div_buf's second stage on its switched supply, and div2's three-high stack with its output inverter) behind a delay trim pair. The path delay bench reads 0.98, 1.88 and 1.30 ps of difference between the two delay changes for a 50 mV step at tt, slow and fast, where the first reference buffer read 10.9, 22.3 and 5.6 ps, and two tank periods per fb period through the step.
-     - the path delay bench (``make block BENCH=path_delay``) at every corner; ``supply`` at every corner, 0.188, 0.228 and 0.141% with the extracted core (open at slow)
+     - the path delay bench (``make block BENCH=path_delay``) at every corner; ``supply`` at every corner, 0.206, 0.246 and 0.155% with the extracted core and the present filter (open; 0.188, 0.228 and 0.141% with the first filter)
    * - L6
      - The bias took 64 to 69 ns to settle, and its bench loaded the tail output with a tenth of the real mirror.
      - blocks bias and VCO start-up and lock time
@@ -155,7 +155,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - 16
      - The two supply paths were budgeted apart, although their sum sets the first reference cycle's error.
      - blocks supply pushing
-     - Open. The path part is now under 2 ps at every corner (L5), and the row reads 0.188, 0.228 and 0.141%. The supply bench does not yet print the VCO's part and the path part beside push_pct.
+     - Open. The path part is now under 2 ps at every corner (L5), and the row reads 0.206, 0.246 and 0.155%. The peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone leaves standing for some 20 ns. The supply bench does not yet print the VCO's part and the path part beside push_pct.
      - ``supply`` (pending); the path delay bench
    * - 17
      - A precharge ended on an fb edge, not when C1 was charged, and a bias-level driver is far too slow for 90 pF.

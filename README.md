@@ -35,13 +35,11 @@ The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps
 
 ### Drawn core
 
-`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS, in the clean-clone `.ci/run` at commit "Shunt option for the extracted core's operating point at slow" and again in the tree after the band bench took the built filter values: zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 222.5 by 260.1 um (57,867 um2) and 744 fF of extracted wiring. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads.
+`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS in the clean-clone `.ci/run` at commit "Loop filter 450 ohm, 90 pF, 2 pF with C1 precharge gating the divider": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 222.5 by 260.1 um (57,867 um2) and 744 fF of extracted wiring, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 2 pF.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_covers | 2% min | 2.43 | 2.23 | 2.82 | extracted |
-
-The figures are from the run in the tree. With the planned filter values on the bench's control node (450 ohm, 2 pF) the clean-clone run read 2.48, 2.27 and 2.87%.
+| band_covers | 2% min | 2.48 | 2.27 | 2.87 | extracted |
 
 With the searched 1.51 pF the extracted core ran about 4% below the schematic one on the same bench at tt (2448 and 2597 MHz at the window's ends, against 2546 and 2723 MHz from `signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`). The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. The planted layout fault (one band capacitor drawn at half its area) is an LVS mismatch. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
 
@@ -49,24 +47,26 @@ With the searched 1.51 pF the extracted core ran about 4% below the schematic on
 
 ### Whole loop
 
-The table gives the figures of `.ci/run` on a clean clone with an empty HOME (commit "Shunt option for the extracted core's operating point at slow", 2026-12-23), in which `signoff run signoff/meteor_lock.toml` ran every bench with the extracted VCO core and the other blocks as schematics. That run ended in SIGNOFF FAIL for one reason: the pending row for lock_time had nothing left under it, because the loop now locks within 200 ns at every corner, and the row has since been removed. Every other failure was on the pending list. `signoff run signoff/vco_core.toml` in the same run ended in SIGNOFF PASS, with the planted layout fault caught. Rows that are not met stand on the pending list with their reasons.
+The table gives the figures of `.ci/run` on a clean clone with an empty HOME (commit "Loop filter 450 ohm, 90 pF, 2 pF with C1 precharge gating the divider", 2026-12-24), in which `signoff run signoff/meteor_lock.toml` ran every bench with the extracted VCO core and the other blocks as schematics. That run ended in SIGNOFF FAIL for one reason: the pending rows for vctrl_ripple and vctrl_ripple_mismatch had nothing left under them, because the ripple is now met at every corner and on every sample, and both rows have since been removed. Every other failure was on the pending list. Rows that are not met stand on the pending list with their reasons.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | locks_typical, locks | 1 | 1 | 1 | 1 | met |
-| locked_frequency | 2598.7 to 2601.3 MHz | 2600.004 | 2600.051 | 2600.000 | met |
-| lock_time | 200 ns max | 135.6 | 172.6 | 118.2 | met |
-| vctrl_ripple | 3 mV max | 7.5 | 12.8 | 7.2 | open |
-| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 6.1, 8.1, 10.3, 9.3, 12.6 | | | open |
-| supply_pushing | 0.2% max | 0.188 | 0.228 | 0.141 | open at slow |
+| locked_frequency | 2598.7 to 2601.3 MHz | 2600.066 | 2600.044 | 2599.996 | met |
+| lock_time | 200 ns max | 81.6 | 77.7 | 63.0 | met |
+| vctrl_ripple | 3 mV max | 1.66 | 2.58 | 1.80 | met |
+| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.35, 1.89, 2.26, 2.13, 2.58 | | | met |
+| supply_pushing | 0.2% max | 0.206 | 0.246 | 0.155 | open |
 | power (tt only) | 8 mW max | 5.72 | | | met |
 | replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met |
-| bias_startup | 20 ns max | 8.9 | 11.3 | 5.8 | met |
+| bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met |
 | vco_startup | 30 ns max | 12.7 | 22.2 | 9.9 | met |
 | divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met |
 | phase_margin, phase_noise, model_agreement | | | | | model not built |
 
-The loop settles at vctrl 0.353, 0.340 and 0.387 V at tt, slow and fast, inside the 0.3 to 0.45 V the plan asks for. Hold falls 15.8, 26.6 and 12.4 ns after en, with vctrl still at its clamp (0.05 to 0.06 V), because C1 has no precharge yet. Before the switch to the extracted core, on the schematic core with its wire-load estimates and the first reference buffer, the same rows read lock times of 157, 207 and 172 ns, ripple of 7.0, 16.2 and 6.2 mV and supply pushing of 0.51, 1.59 and 0.37%. The reference path's new stages are the main change between the two pushing figures, but the core changed with them, and the supply bench does not split the two parts yet.
+The loop filter is now 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), against 38 to 40 deg for the first filter (1 kohm, 25 pF, 0.3 pF). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. Hold now falls 30.4, 39.6 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.466 V, and the loop settles at 0.369, 0.331 and 0.378 V. With the first filter the same run read lock times of 135.6, 172.6 and 118.2 ns, ripple of 7.5, 12.8 and 7.2 mV and supply pushing of 0.188, 0.228 and 0.141% (clean-clone run at commit "Shunt option for the extracted core's operating point at slow").
+
+The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run. The start-up and replica amplifier figures are those of the first filter's run to within 0.1 ns and 0.1 deg, since those benches do not include the filter.
 
 ### Reference and feedback paths
 
@@ -78,7 +78,7 @@ A supply step moves the delay of the feedback path (div_buf, div2) far more than
 | the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
 | tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
 
-The supply bench with these stages and the extracted core reads 0.188, 0.228 and 0.141% at tt, slow and fast (the sign-off run above).
+The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.206, 0.246 and 0.155% with the present one (the sign-off runs above).
 
 ### Crossing runs
 
@@ -104,7 +104,7 @@ One bench at one corner while designing:
 
     make bench BENCH=vco_start CORNER=slow
 
-The loop bench runs 250 ns with a 5 ps maximum step and saves only the measured nodes, and the supply bench starts its square at 200 ns in a 300 ns run. Both were 300 and 400 ns before the precharge brought every corner's lock time under 100 ns. At tt it took 274,435 time points with `reltol=1e-4` and 274,621 with `reltol=3e-4` on the schematic core, so the tolerance does not set the step and stays at 1e-4. The extracted core is flat, one device per finger (335 transistors in place of about 30), so each loop run now takes about 50 minutes of CPU time. The loop and supply benches allow 150 minutes. The whole `.ci/run` on a clean clone took 91 minutes of wall time on 8 cores (535 CPU-minutes), against the 30-minute aim.
+The loop bench runs 250 ns with a 5 ps maximum step and saves only the measured nodes, and the supply bench starts its square at 200 ns in a 300 ns run. Both were 300 and 400 ns before the precharge brought every corner's lock time under 100 ns. A 300 ns loop run at tt took 274,435 time points with `reltol=1e-4` and 274,621 with `reltol=3e-4` on the schematic core, so the tolerance does not set the step and stays at 1e-4. The extracted core is flat, one device per finger (335 transistors in place of about 30), so each loop run now takes about 50 minutes of CPU time. The loop and supply benches allow 150 minutes. The whole `.ci/run` on a clean clone took 115 minutes of wall time on 8 cores (572 CPU-minutes) at commit "Loop filter 450 ohm, 90 pF, 2 pF with C1 precharge gating the divider", against the 30-minute aim. Design simulations outside CI shared the cores with it for most of that time. The run before it, with the longer benches and no other load, took 91 minutes (535 CPU-minutes). Most of the time goes to the eight loop runs (three corners and five samples) and the three supply runs, about 50 CPU-minutes each with the extracted core.
 
 The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
 

@@ -151,3 +151,19 @@ The filter of 450 ohm, 90 pF and 2 pF was first run in the loop with the extract
 ## Steering pump with the present detector
 
 A current-steering version of cp_core, with each source always on and steered between vctrl and the replica node, brought the net current at equal ideal 150 ps pulses from 72, 40 and 114 uA at tt, slow and fast to under 2 uA on its block benches, with 53 to 57 deg in the replica loop (a 2 pF capacitor on rep and 2 kohm from rep to vctrl). In the loop with the extracted core, the new filter and the precharge, it locked at slow in 73 ns with 5.1 mV of ripple and f_avg 2601.3 MHz, and at tt only after 230 ns with 20 mV of ripple and f_avg 2599.0 MHz. With the switched-source pump the same loop reads 1.7 and 2.6 mV. The present detector's in-phase pulses do not reach the switch thresholds, so near lock it has a dead zone. The switched-source pump's turn-on charge gave the loop a steady net current that held it at one edge of that zone, and without it the loop wanders across the zone. The steering pump is not in the IP. It waits for a detector whose in-phase pulses reach the rails at every corner.
+
+## In-phase pulses lost in the output drivers
+
+With the steering pump on the pfd and pump bench, the detector's in-phase pulse is 130 ps wide at gu at tt, yet up rises only to 0.31 V and upb falls only to 0.91 V, so neither switch turns on in phase. Each output half goes through a 1 um inverter or transmission gate, a 3 um stage held by the cross-coupled pair and an 8 um final into about 50 to 70 fF of switch gate, and that chain filters out any pulse shorter than about 100 ps at slow. A version with the chain about four times wider, the up chain 1.6 times the down chain because each up line carries twice the gate, and the window taken from a nand of its own on qu and qd, brought both pulses to the rails at every corner. Its charge against phase error has no flat step at tt and fast (q_gain_min 0.50 and 0.53) and 0.46 at slow.
+
+## Detector with wide output drivers not taken
+
+The wide-driver version above was not put into the IP. Its larger qu and qd loads slowed the reset loop, so rst_b was released 402 ps after the later edge at tt (355 ps before) and 611 ps at slow, every ref edge 150 ps after the later edge was lost, and the pump current at 2 to 10% offset fell at tt to 50 to 83 uA up and 11 to 23 uA down, against 103 to 135 and 25 to 64 uA with the present detector. At slow its down current had the wrong sign at all three offsets, where the present detector reads 16 to 53 uA up, 1 and 21 uA down at 2 and 5% fast and the wrong sign at 10% fast, and at fast the wide version read 103 to 134 uA up and 75 to 100 uA down against 164 to 200 and 111 to 120 uA. The present detector on the steering pump still has the dead zone: its charge at 5 ps of phase error has the wrong sign at every corner, and at slow so has its charge at 20 ps. Its power at tt was 3.39 mW against the plan's 0.3 mW, about 0.4 mW of which is the switch gates alone at 1.3 GHz. Its upb still rose 14 ps after dn fell at tt and 37 ps at slow, because the PMOS switch gate rises slowly through the range where its channel still holds charge, and a stronger pull-up only moved the delay into the stage before it. Its in-phase pulses read 129 and 117 ps at tt, 212 and 179 ps at slow and 82 and 86 ps at fast.
+
+## In-phase pulse width across the corners
+
+A window of gates spreads the in-phase pulse by about 2.1 times from fast to slow, so no window of gates alone fits 60 to 120 ps at all three corners. A rppd resistor in place of the window inverters did not set the width: fed from rst, the flip-flops cleared first, and fed from rst_b alone the pulse at slow was too short to pass the output drivers. An RC can take most of the width only behind a window with fewer gates in front of it, and behind output drivers that pass a pulse of 60 ps at slow. This is not fixed.
+
+## VCO supply pushing through the tail current
+
+With the re-dimensioned filter the supply bench reads 0.206, 0.246 and 0.155% at tt, slow and fast, against 0.188, 0.228 and 0.141% with the first filter. After the -50 mV edge the VCO at slow runs 0.246% fast for about 20 ns before the loop answers, which is the VCO's own pushing of about 128 MHz/V held by the detector's dead zone, and the slower crossover of the new filter (14 against 26 MHz) takes longer to pull it back at tt. On the VCO block bench (schematic core) the pushing at the loop's lock point read 138 MHz/V at tt and 191 MHz/V at slow against the plan's 50 MHz/V. Holding one node at a time in probe copies of that bench showed that nearly all of it follows the tail current, which falls by about 100 uA (5%) within a nanosecond of a 50 mV fall. About half comes from the bias block's sink, which loses current with its own supply and drain voltage, and half from the tail's own output conductance. The tank's common mode falls with the current, and the varactor gates, AC-coupled to the tank, follow it. Holding vbp, vgb or vvar changed the pushing by under 10%. A compensation device beside the tail mirror diode, with its gate held by a 200 ns filter so that its current moves with VDD and the diode takes up the difference, brought the block bench's figure to 61 MHz/V at tt, 128 MHz/V at slow and 41 MHz/V at fast, and cost about 1 dB of the varactor gate noise estimate. It is not in the IP. Its only loop run also carried the steering pump, which did not settle before the square (2602.5 MHz at slow), so it says nothing about the compensation. At slow the tail's output conductance grows faster than the compensation, so the repair there belongs in the core's tail.
