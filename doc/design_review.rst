@@ -110,7 +110,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L2
      - The detector lost edges within about 300 ps of the previous pair and had no in-phase pulse that reached half the supply, so it did not pull in from 4% off.
      - blocks lock at tt
-     - Open. Two reworks were tried and not taken. One took its reset from the flip-flops' inner nodes and drew 1.1 mW with pump current of the wrong sign at slow. An edge-pulse detector pulled in with the right sign at every corner, but drew 1.2 mW, had 5 to 8 ps of switch skew and too little down current at slow, and gave 105 mV of loop ripple on the present filter. With the release on tank amplitude and the lock point inside the window, the present detector pulls in at every corner.
+     - Open. Two reworks were tried and not taken. One took its reset from the flip-flops' inner nodes and drew 1.1 mW with pump current of the wrong sign at slow. An edge-pulse detector pulled in with the right sign at every corner, but drew 1.2 mW, had 5 to 8 ps of switch skew and too little down current at slow, and gave 105 mV of loop ripple on the first filter. With the release on tank amplitude, the lock point inside the window and C1 precharged, the present detector locks the loop at every corner. Output drivers four times wider brought the in-phase pulses to the rails but slowed the reset loop past the period, and the plan's current-steering pump, built and measured on its block benches, wanders across the present detector's dead zone in the loop, so neither is in the IP.
      - ``loop`` at every corner; the pfd and pump bench (``make block BENCH=pfd_pump``), which fails on the present detector, stands on the pending list
    * - L3
      - The loop locked at 0.05 to 0.24 V, below the lock window, because the VCO in the loop ran 3 to 4% above the block bench. The varactor-gate bypass replica damped the tank during the start window and settled slowly, so the gates were released about 0.3 V low and stayed there behind their 12 us filter.

@@ -122,7 +122,7 @@ With the edge-pulse detector the loop at tt locks in 76 ns at 2600.006 MHz, but 
 
 ## Edge-pulse detector not taken
 
-The edge-pulse detector of the four entries above pulls in with the right sign at every corner and locked the loop at tt in 76 ns, but it reads 105 mV of vctrl ripple with the present filter, 5 to 8 ps of switch skew, 1.2 mW at tt and too little down current at slow. It was not put into the IP, and the first detector stays. The rebuilt pfd and pump bench, which reads those figures, was kept.
+The edge-pulse detector of the four entries above pulls in with the right sign at every corner and locked the loop at tt in 76 ns, but it reads 105 mV of vctrl ripple with the first filter, 5 to 8 ps of switch skew, 1.2 mW at tt and too little down current at slow. It was not put into the IP, and the first detector stays. The rebuilt pfd and pump bench, which reads those figures, was kept.
 
 ## Re-dimensioned filter and precharge not taken yet
 
