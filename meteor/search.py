@@ -39,7 +39,7 @@ INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)([\"']?)([^\s\"']+)\2(.*)$"
 class Variable:
     name: str
     bench: str
-    cell: str
+    cells: tuple
     low: float
     high: float
     unit: str
@@ -107,6 +107,14 @@ def _resolve(path):
     return path if path.is_absolute() else ROOT / path
 
 
+def _cells(item):
+    """The cells whose .subckt line takes a variable, from its cells list or its single cell."""
+    cells = item["cells"] if "cells" in item else [item["cell"]]
+    if isinstance(cells, str) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise TypeError(f"variable {item.get('name')!r} needs cell = NAME or cells = [NAME, ...]")
+    return tuple(cells)
+
+
 def load_config(path, corners=None):
     path = _resolve(path)
     try:
@@ -117,7 +125,7 @@ def load_config(path, corners=None):
         missing = [name for name in chosen if name not in known]
         if missing:
             raise MeteorError(f"{path}: corners {missing} are not in {table['limits']}")
-        variables = [Variable(item["name"], item["bench"], item["cell"], float(item["min"]), float(item["max"]),
+        variables = [Variable(item["name"], item["bench"], _cells(item), float(item["min"]), float(item["max"]),
                               item.get("unit", ""), float(item.get("step", 0)), item.get("param", item["name"]))
                      for item in table["variable"]]
         benches = [Bench(item["name"], _resolve(item["deck"]), list(item["figures"]), item.get("params", {}),
@@ -406,7 +414,7 @@ def write_choice(path, config, command, point, predicted, simulated):
 
 def write_sizes(config, point, note, folder=ROOT / "ip"):
     """Set the chosen sizes as parameter defaults on each cell's .subckt line, under a comment naming the run."""
-    for cell in dict.fromkeys(variable.cell for variable in config.variables):
+    for cell in dict.fromkeys(cell for variable in config.variables for cell in variable.cells):
         path = Path(folder) / f"{cell}.sp"
         text = path.read_text()
         header = re.search(rf"^\.subckt\s+{cell}\b.*(?:\n\+.*)*", text, re.M | re.I)
@@ -414,7 +422,7 @@ def write_sizes(config, point, note, folder=ROOT / "ip"):
             raise MeteorError(f"{path}: no .subckt {cell} line")
         line = header[0]
         for variable, value in zip(config.variables, point):
-            if variable.cell != cell:
+            if cell not in variable.cells:
                 continue
             line, count = re.subn(rf"(?<![\w.]){variable.param}\s*=\s*\S+", f"{variable.param}={variable.spice(value)}",
                                   line)

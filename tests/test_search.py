@@ -1,4 +1,5 @@
 import csv
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -240,9 +241,22 @@ def test_write_sizes_sets_the_subckt_defaults(tmp_path):
     assert (tmp_path / "beta_cell.sp").read_text().splitlines()[1] == ".subckt beta_cell a g=0.75"
 
 
+def test_tail_width_is_written_to_the_core_and_its_control_side(tmp_path):
+    config = search.load_config("search/variables.toml")
+    cells = dict.fromkeys(cell for variable in config.variables for cell in variable.cells)
+    for cell in cells:
+        shutil.copy(ROOT / "ip" / f"{cell}.sp", tmp_path)
+    search.write_sizes(config, config.lower, "a trial", tmp_path)
+    core = (tmp_path / "vco_core.sp").read_text()
+    control = (tmp_path / "vco_ctrl.sp").read_text()
+    assert "+ wn=16u wp=32u wt=200u wv=140u cf=1.3p cu=0.12p\n" in core
+    assert "+ wt=200u rflat=20e3\n" in control
+    assert control.count("* sizes from the surrogate search, a trial\n.subckt vco_ctrl ") == 1
+
+
 def test_project_configuration_loads():
     config = search.load_config("search/variables.toml")
-    assert [variable.cell for variable in config.variables].count("cp_core") == 5
+    assert [variable.cells for variable in config.variables].count(("cp_core",)) == 5
     assert ("mismatch_pct", "fast") in config.modelled() and ("tail_margin_mv", "slow") in config.modelled()
     low = next(bench for bench in config.benches if bench.name == "vco_low")
     assert low.params["slow"]["vdd_run"] == 1.055 and low.corners == ["slow"] and low.group == "vco"
