@@ -1,7 +1,9 @@
 meteor-lock VCO block: bypass landing, tuning curve, pushing, start-up margin, headroom and phase-noise estimate
 
-* tank inductance, overridden by the sizing search; the core's sizes are the defaults on its
-* .subckt line
+* sizes, overridden by the sizing search
+* They repeat the defaults on the .subckt lines of vco_core, vco_ctrl and tank_inductor, so that
+* the bench alone simulates the cells as they stand. Keep them in step when the cells change.
+.param wn=36u wp=96u wt=480u wv=214u cf=1.30p
 .param lind=2.7n
 .param vdd_run={vdd}
 
@@ -15,7 +17,6 @@ meteor-lock VCO block: bypass landing, tuning curve, pushing, start-up margin, h
 .include ../ip/bias.sp
 .include ../ip/vco_core.sp
 .include ../ip/vco_ctrl.sp
-.include ../ip/vco.sp
 .include ../ip/tank_inductor.sp
 .include ../ip/amp_det.sp
 .include ../ip/div_buf.sp
@@ -25,7 +26,12 @@ meteor-lock VCO block: bypass landing, tuning curve, pushing, start-up margin, h
 
 * block under test
 xbias en ib_tail ib_var ib_cp ib_amp vdd_bias 0 bias
-xvco vctrl out_p out_n band1 band0 ib_tail ib_var hold en vdd_vco 0 vco
+* The VCO's two halves are placed here as the vco cell places them, so that the search's sizes
+* reach them on the instance lines.
+xcore out_p out_n tail gp_p gp_n vg_p vg_n vvar b0p b0n b1p b1n band0_on band1_on
++ kc_p kc_n ib_tail en en_b vdd_vco 0 vco_core wn={wn} wp={wp} wt={wt} wv={wv} cf={cf}
+xctrl vctrl band1 band0 ib_tail ib_var hold en en_b gp_p gp_n vg_p vg_n vvar
++ b0p b0n b1p b1n band0_on band1_on kc_p kc_n vdd_vco 0 vco_ctrl wt={wt}
 xtank out_p out_n tank_inductor l={lind}
 
 * the loop's tank loads, as in ip/meteor_lock.sp and benches/lib/loop_rig.sp
@@ -73,9 +79,9 @@ ikick out_n out_p pwl(0 0 100p 0 120p 5m 140p 0)
 
 * probes
 inz out_p out_n dc 0 ac 1
-bvg vg 0 v=0.5*(v(xvco.vg_p)+v(xvco.vg_n))
+bvg vg 0 v=0.5*(v(vg_p)+v(vg_n))
 * The varactor C follows gate minus channel, so the gate noise is read against vvar.
-bgate gate_avg 0 v=0.5*(v(xvco.vg_p)+v(xvco.vg_n))-v(xvco.vvar)
+bgate gate_avg 0 v=0.5*(v(vg_p)+v(vg_n))-v(vvar)
 bpar_t par_t 0 v=temper
 vpar_l par_l 0 {lind}
 vpar_vdd par_vdd 0 {vdd_run}
@@ -130,11 +136,11 @@ set vmv = "$&vm"
 * ---- run A: from en, as in the loop, to the release of the gate bias bypass ----
 alter @vdsel[dc] = 1
 alter @ikick[pwl] = [ 0 0 1e-9 0 ]
-save v(out_p) v(out_n) v(vg) v(ib_tail) v(xvco.xctrl.bypass) v(alive) v(vctrl) v(xvco.vvar) v(xvco.tail) i(vsup_vco) i(vsup_bias)
+save v(out_p) v(out_n) v(vg) v(ib_tail) v(xctrl.bypass) v(alive) v(vctrl) v(vvar) v(tail) i(vsup_vco) i(vsup_bias)
 tran 5p 57n 0 5p
 let vd = v(out_p) - v(out_n)
 let t_rel = -1
-meas tran t_rel when v(xvco.xctrl.bypass)=$vhalfv fall=1
+meas tran t_rel when v(xctrl.bypass)=$vhalfv fall=1
 let t_alive = -1
 meas tran t_alive when v(alive)=$vhalfv rise=1
 if (t_rel < 0) | (t_alive < 0)
@@ -238,7 +244,7 @@ while k < 6
     set ampv = "$&amp_mv"
     meas tran ivco avg i(vsup_vco) from=$&ta to=$&tb
     meas tran ibias avg i(vsup_bias) from=$&ta to=$&tb
-    meas tran vtail avg v(xvco.tail) from=$&ta to=$&tb
+    meas tran vtail avg v(tail) from=$&ta to=$&tb
     set vtailv = "$&vtail"
     let p_bias_mw = -ibias*$vddv*1000
     * the VCO's share of the bias is its two outputs, 50 of the 80 uA
@@ -248,8 +254,8 @@ while k < 6
     * 5.2 GHz on the varactor node and on vctrl over the same two periods
     let w2 = 2*2*pi/(tb - ta)*2
     let span = tb - ta
-    let xc = v(xvco.vvar)*cos(w2*time)
-    let xs = v(xvco.vvar)*sin(w2*time)
+    let xc = v(vvar)*cos(w2*time)
+    let xs = v(vvar)*sin(w2*time)
     let yc = v(vctrl)*cos(w2*time)
     let ys = v(vctrl)*sin(w2*time)
     meas tran ixc integ xc from=$&ta to=$&tb
@@ -335,12 +341,12 @@ save all
 alter @vsrc[dc] = $vmv
 alter @vhold[pwl] = [ 0 0 1e-9 0 ]
 op
-let gmn = @n.xvco.xcore.xmn1.nsg13_lv_nmos[gm]
-let gdsn = @n.xvco.xcore.xmn1.nsg13_lv_nmos[gds]
-let gmp = @n.xvco.xcore.xmp1.nsg13_lv_pmos[gm]
-let gdsp = @n.xvco.xcore.xmp1.nsg13_lv_pmos[gds]
-let vds_tail = abs(@n.xvco.xcore.xmt.nsg13_lv_pmos[vds])
-let vdsat_tail = abs(@n.xvco.xcore.xmt.nsg13_lv_pmos[vdss])
+let gmn = @n.xcore.xmn1.nsg13_lv_nmos[gm]
+let gdsn = @n.xcore.xmn1.nsg13_lv_nmos[gds]
+let gmp = @n.xcore.xmp1.nsg13_lv_pmos[gm]
+let gdsp = @n.xcore.xmp1.nsg13_lv_pmos[gds]
+let vds_tail = abs(@n.xcore.xmt.nsg13_lv_pmos[vds])
+let vdsat_tail = abs(@n.xcore.xmt.nsg13_lv_pmos[vdss])
 let tail_margin_mv = (vds_tail - vdsat_tail)*1000
 let tail_margin_osc_mv = ($vddv - $vtailv - vdsat_tail)*1000
 let ib_tail_ua = @n.xbias.xotail.nsg13_lv_nmos[ids]*1e6
@@ -354,7 +360,7 @@ set gdspv = "$&gdsp"
 
 * coupling of the PMOS gates at the oscillation frequency
 ac lin 1 $f0v $f0v
-let kc = mag(v(xvco.gp_p))/mag(v(out_n))
+let kc = mag(v(gp_p))/mag(v(out_n))
 let f0 = $f0v
 let lind = $lindv
 * Start-up margin per half circuit: pair gains over the output conductances and the inductor's loss.
@@ -387,7 +393,7 @@ let pn_vco_1mhz_dbchz = 10*log10(10^($pn_tank/10)+10^($pn_gate/10))
 echo "pn_vco_1mhz_dbchz = $&pn_vco_1mhz_dbchz"
 
 * control network noise at the varactors, open loop
-noise v(xvco.vvar) ichk_hi lin 1 1e6 1e6
+noise v(vvar) ichk_hi lin 1 1e6 1e6
 let kv_hz = abs($kvv)*1e6
 let sc = onoise_spectrum^2
 let pn_ctrl_1mhz_dbchz = 10*log10(kv_hz^2*sc/(2*1e12))

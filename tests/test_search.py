@@ -1,4 +1,5 @@
 import csv
+import re
 import shutil
 from pathlib import Path
 
@@ -252,6 +253,24 @@ def test_tail_width_is_written_to_the_core_and_its_control_side(tmp_path):
     assert "+ wn=16u wp=32u wt=200u wv=140u cf=1.3p cu=0.12p\n" in core
     assert "+ wt=200u rflat=20e3\n" in control
     assert control.count("* sizes from the surrogate search, a trial\n.subckt vco_ctrl ") == 1
+
+
+def spice_value(text):
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "k": 1e3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_vco_bench_starts_from_the_cells_defaults():
+    config = search.load_config("search/variables.toml")
+    bench = next(bench for bench in config.benches if bench.name == "vco")
+    lines = [line for line in bench.deck.read_text().splitlines() if line.startswith(".param ")]
+    defaults = dict(item.split("=", 1) for line in lines for item in line.split()[1:])
+    for variable in (variable for variable in config.variables if variable.bench == "vco"):
+        for cell in variable.cells:
+            text = (ROOT / "ip" / f"{cell}.sp").read_text()
+            header = re.search(rf"^\.subckt\s+{cell}\b.*(?:\n\+.*)*", text, re.M | re.I)[0]
+            value = re.search(rf"(?<![\w.]){variable.param}=(\S+)", header)[1]
+            assert spice_value(defaults[variable.name]) == pytest.approx(spice_value(value)), (variable.name, cell)
 
 
 def test_project_configuration_loads():
