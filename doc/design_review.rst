@@ -145,7 +145,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L9
      - The search record described a circuit that had changed after the search, and it found no feasible point.
      - the sizing record does not hold
-     - Open. The search is to be run again on the present circuit, once its design variables reach the split core again.
+     - Open. The design variables reach the split core again (the VCO block bench places vco_core and vco_ctrl with them, and the tail width is written to both), and the search is to be run again on the present circuit.
      - ``make search`` record (pending)
    * - L10
      - A block-bench configuration stood in ``signoff/`` although CI never ran it.
