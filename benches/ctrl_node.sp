@@ -68,11 +68,11 @@ cw_pvctrl pvctrl 0 10f ; top-level wire on vctrl
 
 * the filter's R1 and one C1 plate, and a network resistor, as drawn, for the corner's scale
 vr1 r1a 0 dc 0.1
-xr1 r1a 0 0 rppd w=2u l=7.7u
+xr1 r1a 0 0 rppd w=4u l=6.65u
 vrn rna 0 dc 0.1
 xrn rna 0 0 rppd w=4u l={(250-17)/260*4u}
 vc1 c1a 0 dc 0 ac 1
-xc1 c1a 0 cap_cmim w=64.5u l=64.5u
+xc1 c1a 0 cap_cmim w=100u l=100u
 
 .control
 set num_threads=1

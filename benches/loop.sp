@@ -23,9 +23,9 @@ vdd_ip vdd 0 {vdd}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold) v(xdut.vc1)
+save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
 tran 5p 250n 0 5p
-write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold) v(xdut.vc1)
+write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
 let points = length(time)
 echo "tran_points = $&points"
 rusage totaltime

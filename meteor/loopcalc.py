@@ -30,9 +30,9 @@ class Filter:
         return f"R1 {self.r1:.0f} ohm, C1 {self.c1 * 1e12:.0f} pF, C2 {self.c2 * 1e12:.1f} pF"
 
 
-# R1 as drawn in loop_filter reads 1030 ohm at tt with its contacts
-BUILT = Filter(1030.0, 25e-12, 0.3e-12)
-PLAN = Filter(450.0, 90e-12, 2e-12)
+# R1 with its contacts at tt: 1030 ohm for the first filter's 2 um by 7.7 um, 448 ohm as drawn now
+FIRST = Filter(1030.0, 25e-12, 0.3e-12)
+DRAWN = Filter(448.46, 90e-12, 2e-12)
 
 # Simulated inputs at each corner, schematic core.
 # icp_block_ua: cp_block's icp_ua, on an ideal 20 uA bias input, at the middle of the window;
@@ -57,17 +57,17 @@ CORNERS = {
     "tt": {
         "icp_block_ua": 704.98, "tuning": ((0.25, 2648.97), (0.3425, 2708.01), (0.435, 2764.45)),
         "vlock": 0.35, "f_lock_mhz": 2711.7, "bias_cp_ua": 21.004, "kvco_local_mhzv": 537.32,
-        "c_var_pf": 1.5799, "c_pump_pf": 0.30844, "r1_ohm": 1030.0, "r_net_ohm": 249.80, "c1_plate_pf": 6.2507,
+        "c_var_pf": 1.5799, "c_pump_pf": 0.30844, "r1_ohm": 448.46, "r_net_ohm": 249.80, "c1_plate_pf": 15.016,
     },
     "slow": {
         "icp_block_ua": 615.99, "tuning": ((0.25, 2667.73), (0.3125, 2709.99), (0.375, 2751.26)),
         "vlock": 0.34, "f_lock_mhz": 2729.1, "bias_cp_ua": 20.814, "kvco_local_mhzv": 595.48,
-        "c_var_pf": 1.7156, "c_pump_pf": 0.20769, "r1_ohm": 1121.3, "r_net_ohm": 271.70, "c1_plate_pf": 6.8731,
+        "c_var_pf": 1.7156, "c_pump_pf": 0.20769, "r1_ohm": 488.12, "r_net_ohm": 271.70, "c1_plate_pf": 16.512,
     },
     "fast": {
         "icp_block_ua": 779.26, "tuning": ((0.25, 2630.13), (0.3725, 2708.82), (0.495, 2784.27)),
         "vlock": 0.39, "f_lock_mhz": 2719.4, "bias_cp_ua": 22.850, "kvco_local_mhzv": 551.53,
-        "c_var_pf": 1.6120, "c_pump_pf": 0.43731, "r1_ohm": 941.99, "r_net_ohm": 228.56, "c1_plate_pf": 5.6283,
+        "c_var_pf": 1.6120, "c_pump_pf": 0.43731, "r1_ohm": 410.15, "r_net_ohm": 228.56, "c1_plate_pf": 13.520,
     },
 }
 BLOCK_BIAS_UA = 20.0
@@ -77,9 +77,9 @@ BLOCK_BIAS_UA = 20.0
 class Loop:
     icp: float
     kvco: float
-    r1: float = PLAN.r1
-    c1: float = PLAN.c1
-    c2: float = PLAN.c2
+    r1: float = DRAWN.r1
+    c1: float = DRAWN.c1
+    c2: float = DRAWN.c2
     r_network: float = R_NETWORK
     c_network: float = C_NETWORK
     c_var: float = 1.3e-12
@@ -224,7 +224,7 @@ def report(out):
     line()
 
     # the two filters, each corner on its own inputs
-    for title, filt in (("filter as built", BUILT), ("plan's filter", PLAN)):
+    for title, filt in (("first filter", FIRST), ("filter as drawn", DRAWN)):
         line(f"{title}: {filt.label()}")
         for name, (fc, pm) in corner_margins(filt).items():
             ripple = ripple_attenuation(corner_loop(name, filt))
@@ -234,7 +234,7 @@ def report(out):
     # spread around each corner: Icp within 15%, Kvco over the plan's range
     gains = (400e6, 500e6, 600e6, 700e6, 800e6)
     scales = (0.85, 1.0, 1.15)
-    for title, filt in (("filter as built", BUILT), ("plan's filter", PLAN)):
+    for title, filt in (("first filter", FIRST), ("filter as drawn", DRAWN)):
         line(f"{title}, margin in deg (crossover in MHz) over Icp within 15% and Kvco 400 to 800 MHz/V")
         for name in CORNERS:
             nominal = corner_loop(name, filt)
@@ -250,7 +250,7 @@ def report(out):
             line(f"  lowest margin {worst:.1f} deg")
         line()
 
-    # alternatives near the plan's filter
+    # alternatives near the drawn filter
     resistors = (350.0, 400.0, 450.0, 500.0, 550.0, 600.0)
     first = (70e-12, 80e-12, 90e-12, 100e-12, 110e-12)
     second = (1e-12, 1.5e-12, 2e-12, 2.5e-12)

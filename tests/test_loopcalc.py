@@ -11,7 +11,7 @@ KVCO = 600e6
 
 def type_two(**changes):
     """Pump, R1 and C1 alone: no C2, no varactor network, no delay."""
-    settings = dict(icp=ICP, kvco=KVCO, c2=0.0, network=False, delay=0.0)
+    settings = dict(icp=ICP, kvco=KVCO, r1=450.0, c1=90e-12, c2=0.0, network=False, delay=0.0)
     settings.update(changes)
     return loopcalc.Loop(**settings)
 
@@ -57,8 +57,8 @@ def test_doubled_pump_moves_the_margin():
     assert fc2 == pytest.approx(analytic(type_two(icp=2 * ICP))[0], rel=1e-6)
     assert pm2 > pm + 5
 
-    # the loop as built at tt, past its peak: twice Icp costs margin
-    loop = loopcalc.corner_loop("tt", loopcalc.BUILT)
+    # the first filter's loop at tt, past its peak: twice Icp costs margin
+    loop = loopcalc.corner_loop("tt", loopcalc.FIRST)
     fc, pm = loopcalc.phase_margin(loop)
     fc2, pm2 = loopcalc.phase_margin(loopcalc.replace(loop, icp=2 * loop.icp))
     assert fc2 > 1.3 * fc

@@ -66,7 +66,7 @@ The table gives the figures of `.ci/run` on a clean clone with an empty HOME (co
 
 The loop filter is now 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), against 38 to 40 deg for the first filter (1 kohm, 25 pF, 0.3 pF). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. Hold now falls 30.4, 39.6 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.466 V, and the loop settles at 0.369, 0.331 and 0.378 V. With the first filter the same run read lock times of 135.6, 172.6 and 118.2 ns, ripple of 7.5, 12.8 and 7.2 mV and supply pushing of 0.188, 0.228 and 0.141% (clean-clone run at commit "Shunt option for the extracted core's operating point at slow").
 
-The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run. The start-up and replica amplifier figures are those of the first filter's run to within 0.1 ns and 0.1 deg, since those benches do not include the filter.
+The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz in the loop calculation). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run. The start-up and replica amplifier figures in the table are from the same run. They match the first filter's run to within 0.1 ns and 0.1 deg, since those benches do not include the filter.
 
 ### Reference and feedback paths
 
@@ -112,7 +112,7 @@ The operating point of the whole IP with the extracted core did not converge at 
 
 `make search` (not part of CI) runs the VCO block bench and the pump block bench at 100 Latin-hypercube samples and 30 held-out samples with another seed, at all three corners. Every sample carries the junction areas that the SG13G2 model computes from w and ng, and the wire-load estimate of 2 fF plus 0.15 fF per um of device width. One tanh network per figure is fitted to the training samples, and an artificial bee colony maximises FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P_VCO / 1 mW) under the constraints of band coverage, start-up margin, tail headroom, pushing and pump mismatch. The chosen point is then simulated. Its record is in `search/` (`samples.csv`, `networks.csv` with the held-out RMSE and R2 of every network, `choice.csv`), written by `meteor/search.py` with the command line in its first line.
 
-The recorded run (`python3 -m meteor.search --workers 5`, then `--from-samples --write --accept-misses` to write the sizes) found no point that meets every constraint. Its best point misses f_lo at tt and slow by 4 and 21 MHz and the tail headroom at slow by 14 mV, and these misses are named beside the sizes in `ip/vco_core.sp`, `ip/cp_core.sp` and `ip/tank_inductor.sp`. The held-out fits are good for the frequencies, headroom, start-up margin and pump mismatch (R2 0.91 to 0.9998) and poor for the phase-noise estimate (R2 0.46) and the pushing at slow (R2 0.84). After the search the tail mirror, the pump topology and the start window were changed, which `doc/failures.md` explains, so the block figures in `search/choice.csv` are those of the searched circuit, not of the present one. Since then the varactor-gate bypass became a transconductance driver, the core got a start kick, the bias block was redesigned, the amplitude detector was added, the VCO was split into its drawn core and its control side, and the fixed tank capacitor was lowered to 1.30 pF on the extracted band. The VCO block bench now places vco_core and vco_ctrl itself, with the design variables on their instance lines, and the search writes the tail width to both cells. With no variable set, all 38 of the bench's figures at tt are the same as before the change, and cf alone at 1.60 pF moves f_mid from 2764.45 to 2613.42 MHz (schematic core). Two samples at tt ran through the search's sampling step. The search itself has not been run again.
+The recorded run (`python3 -m meteor.search --workers 5`, then `--from-samples --write --accept-misses` to write the sizes) found no point that meets every constraint. Its best point misses f_lo at tt and slow by 4 and 21 MHz and the tail headroom at slow by 14 mV, and these misses are named beside the sizes in `ip/vco_core.sp`, `ip/cp_core.sp` and `ip/tank_inductor.sp`. The held-out fits are good for the frequencies, headroom, start-up margin and pump mismatch (R2 0.91 to 0.9998) and poor for the phase-noise estimate (R2 0.46) and the pushing at slow (R2 0.84). After the search the tail mirror, the pump topology and the start window were changed, which `doc/failures.md` explains, so the block figures in `search/choice.csv` are those of the searched circuit, not of the present one. Since then the varactor-gate bypass became a transconductance driver, the core got a start kick, the bias block was redesigned, the amplitude detector was added, the VCO was split into its drawn core and its control side, and the fixed tank capacitor was lowered to 1.30 pF on the extracted band. The VCO block bench now places vco_core and vco_ctrl itself, with the design variables on their instance lines, and the search writes the tail width to both cells. With no variable set, all 38 of the bench's figures at tt are the same as before the change (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core). A deck built by the search's own deck writer with cf alone at 1.60 pF moves f_mid from 2764.45 to 2613.42 MHz at tt. Two samples at tt ran through the search's sampling step. The search itself has not been run again.
 
 ## Documents
 

@@ -126,7 +126,7 @@ The edge-pulse detector of the four entries above pulls in with the right sign a
 
 ## Re-dimensioned filter and precharge not taken yet
 
-A filter of 450 ohm, 90 pF and 2 pF drawn, with a 35 ohm follower that precharges C1 while hold is high and a precharge-done delay that gates the divider with alive, locked the schematic loop (old core sizes, estimated wire loads) in 65 ns at tt and fast with 1.8 and 2.1 mV of ripple. At slow it released at 0.32 V and then held a false point, with fb about 420 ps after ref and the detector giving one wide pulse each cycle, which summed to zero charge and left 190 mV of ripple on vctrl. Three faults were met on the way. A replica mirrored from the amplifier's bias node loaded that node and crept for 40 ns, so it now mirrors the pump's bias. With the driver off, three of its nodes were joined only to off transistors and the operating point failed at slow, so each is now tied to a rail. The loop calculation behind it took its Kvco from a VCO block bench that still passed other core sizes. The filter is not in the IP until it has been run with the extracted core and a detector that re-arms in time at slow.
+A filter of 450 ohm, 90 pF and 2 pF drawn, with a 35 ohm follower that precharges C1 while hold is high and a precharge-done delay that gates the divider with alive, locked the schematic loop (old core sizes, estimated wire loads) in 65 ns at tt and fast with 1.8 and 2.1 mV of ripple. At slow it released at 0.32 V and then held a false point, with fb about 420 ps after ref and the detector giving one wide pulse each cycle, which summed to zero charge and left 190 mV of ripple on vctrl. Three faults were met on the way. A replica mirrored from the amplifier's bias node loaded that node and crept for 40 ns, so it now mirrors the pump's bias. With the driver off, three of its nodes were joined only to off transistors and the operating point failed at slow, so each is now tied to a rail. The loop calculation behind it took its Kvco from a VCO block bench that still passed other core sizes. The filter is not in the IP until it has been run with the extracted core and a detector that re-arms in time at slow. With the extracted core the same filter and precharge locked at slow in 78 ns with 2.6 mV of ripple and no false point, and they are now in the IP. The detector's late re-arm at slow is still open.
 
 ## Operating point with the extracted core at slow
 
@@ -136,9 +136,9 @@ The first loop run at slow with the extracted core stopped before its transient,
 
 The vco_band bench held its control node through 450 ohm and 2 pF, the planned filter, where the loop filter as built has 1 kohm and 0.3 pF drawn. With the built values band_covers reads 2.43, 2.23 and 2.82% at tt, slow and fast, against 2.48, 2.27 and 2.87% before.
 
-## Loop margin of the filter as built
+## Loop margin of the first filter
 
-The loop calculation on the present circuit, with the schematic core at the loop's lock point, gives the filter as built (R1 1 kohm, C1 25 pF, C2 0.3 pF drawn) a phase margin of 38 to 40 deg, against the 50 deg row, and only 32 to 34 dB between the varactor node and vctrl at 5.2 GHz. The drawn C2 is small beside what already hangs on vctrl: the pump and its amplifier add 0.2 to 0.45 pF, and the network and varactors add about 2.6 pF seen through 250 ohm steps. The plan's filter (450 ohm, 90 pF, 2 pF) gives 55 to 57 deg and over 41 dB at every corner in the same calculation. It is not in the IP yet.
+The loop calculation on the present circuit, with the schematic core at the loop's lock point, gives the first filter (R1 1 kohm, C1 25 pF, C2 0.3 pF drawn) a phase margin of 38 to 40 deg, against the 50 deg row, and only 32 to 34 dB between the varactor node and vctrl at 5.2 GHz. The drawn C2 is small beside what already hangs on vctrl: the pump and its amplifier add 0.2 to 0.45 pF, and the network and varactors add about 2.6 pF seen through 250 ohm steps. The plan's filter (450 ohm, 90 pF, 2 pF) gives 55 to 57 deg and over 41 dB at every corner in the same calculation, and it replaced the first filter once it had locked the loop with the extracted core and the precharge at every corner.
 
 ## Control gain seen by the loop
 
@@ -150,7 +150,7 @@ The filter of 450 ohm, 90 pF and 2 pF was first run in the loop with the extract
 
 ## Steering pump with the present detector
 
-A current-steering version of cp_core, with each source always on and steered between vctrl and the replica node, brought the net current at equal ideal 150 ps pulses from 72, 40 and 114 uA at tt, slow and fast to under 2 uA on its block benches, with 53 to 57 deg in the replica loop (a 2 pF capacitor on rep and 2 kohm from rep to vctrl). In the loop with the extracted core, the new filter and the precharge, it locked at slow in 73 ns with 5.1 mV of ripple and f_avg 2601.3 MHz, and at tt only after 230 ns with 20 mV of ripple and f_avg 2599.0 MHz. With the switched-source pump the same loop reads 1.7 and 2.6 mV. The present detector's in-phase pulses do not reach the switch thresholds, so near lock it has a dead zone. The switched-source pump's turn-on charge gave the loop a steady net current that held it at one edge of that zone, and without it the loop wanders across the zone. The steering pump is not in the IP. It waits for a detector whose in-phase pulses reach the rails at every corner.
+A current-steering version of cp_core, with each source always on and steered between vctrl and the replica node, brought the net current at equal ideal 150 ps pulses from 72, 40 and 114 uA at tt, slow and fast to under 2 uA on its block benches, with 53 to 57 deg in the replica loop. Each source unloads onto rep while its switch is off, so rep carries a 2 pF capacitor. With the 20 kohm resistor from rep to vctrl that capacitor put a second low pole in the replica loop (2.4 deg at tt, 24 deg with 5 kohm), so the resistor went to 2 kohm. In the loop with the extracted core, the new filter and the precharge, it locked at slow in 73 ns with 5.1 mV of ripple and f_avg 2601.3 MHz, and at tt only after 230 ns with 20 mV of ripple and f_avg 2599.0 MHz. With the switched-source pump the same loop reads 1.7 and 2.6 mV. The present detector's in-phase pulses do not reach the switch thresholds, so near lock it has a dead zone. The switched-source pump's turn-on charge gave the loop a steady net current that held it at one edge of that zone, and without it the loop wanders across the zone. The steering pump is not in the IP. It waits for a detector whose in-phase pulses reach the rails at every corner.
 
 ## In-phase pulses lost in the output drivers
 
