@@ -15,6 +15,7 @@ REFERENCE_PERIOD = 1 / 1.3e9
 LOCK_WINDOW = 8 * REFERENCE_PERIOD
 LOCK_TOLERANCE = 1e-3
 TAIL = 40e-9
+SETTLED_TOLERANCE = 1e-4
 START_TAIL = 5e-9
 
 # Tank noise is under a millivolt, so 10 mV keeps it from adding cycles at any swing the loop uses.
@@ -64,13 +65,15 @@ def loop(args):
     _print("locked", int(found.locked))
     if found.locked:
         _print("lock_ns", found.time * 1e9)
+        _print("f_avg_mhz", frequency / 1e6)
+        _print("vctrl_ripple_mv", measure.peak_to_peak(t, vctrl, start, end) * 1e3)
+        _print("power_mw", power * 1e3)
     else:
-        # Not locked: the run length after en is printed as a lower bound of the lock time.
-        print(f"# not locked: {found.reason}")
-        _print("lock_ns", (end - enable) * 1e9)
-    _print("f_avg_mhz", frequency / 1e6)
-    _print("vctrl_ripple_mv", measure.peak_to_peak(t, vctrl, start, end) * 1e3)
-    _print("power_mw", power * 1e3)
+        # The rows that read these figures hold for a locked run only, so they must fail here.
+        # A lock time of the run's length would pass the lock-time row in a short run, and a
+        # control node stuck at a rail would pass the ripple row.
+        print(f"# not locked: {found.reason}; no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw")
+        print(f"# last 40 ns: {frequency / 1e6:.6g} MHz, vctrl {measure.peak_to_peak(t, vctrl, start, end) * 1e3:.4g} mV pp")
     _print("vctrl_v", measure.mean_value(t, vctrl, start, end))
     _print("vtest_v", measure.mean_value(t, vtest, start, end))
     _print("sim_end_ns", end * 1e9)
@@ -85,10 +88,16 @@ def supply(args):
     begin = args.from_ns * 1e-9
     if not t[0] < begin < t[-1]:
         raise MeteorError(f"--from-ns {args.from_ns} lies outside the run (0 to {t[-1] * 1e9:.3f} ns)")
+    before = measure.average_frequency(crossings, begin - TAIL, begin)
+    _print("f_before_mhz", before / 1e6)
+    _print("vdd_pp_mv", measure.peak_to_peak(t, plot["vdd"], begin, t[-1]) * 1e3)
+
+    # The row starts from the locked state, so a loop still settling at the first edge gives no figure.
+    if abs(before / TARGET - 1.0) > SETTLED_TOLERANCE:
+        print(f"# not settled: {(before / TARGET - 1.0) * 100:+.4f}% over the 40 ns before the first edge; no push_pct")
+        return
     deviation = measure.peak_deviation(crossings, begin, crossings[-1], REFERENCE_PERIOD, TARGET)
     _print("push_pct", abs(deviation))
-    _print("f_before_mhz", measure.average_frequency(crossings, begin - TAIL, begin) / 1e6)
-    _print("vdd_pp_mv", measure.peak_to_peak(t, plot["vdd"], begin, t[-1]) * 1e3)
 
 
 def vco_start(args):

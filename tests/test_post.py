@@ -66,14 +66,31 @@ def test_loop_figures(tmp_path, capsys, loop_case):
     assert values["release_vctrl_v"] == pytest.approx(0.1, abs=1e-6)
 
 
-def test_loop_not_locked_gives_zero_and_the_run_length(tmp_path, capsys):
-    t = times(150e-9, 1 / F0 / 20)
+UNLOCKED_FIGURES = ("lock_ns", "f_avg_mhz", "vctrl_ripple_mv", "power_mw")
+
+
+def test_loop_not_locked_prints_no_row_figures(tmp_path, capsys):
+    # 160 ns run that leaves the band 20 ns before its end
+    t = times(160e-9, 1 / F0 / 20)
     write_raw(tmp_path / "loop.raw", loop_waves(t, stepped_phase(t, [0, 30e-9, 140e-9], [0.9 * F0, F0, 1.002 * F0])))
     code, values, _ = figures(capsys, "--dir", str(tmp_path), "loop")
     assert code == 0
     assert values["locked"] == 0
-    assert values["lock_ns"] == pytest.approx((t[-1] - EN_MIDDLE) * 1e9, abs=1e-3)
-    assert values["f_avg_mhz"] > 2600.5
+    assert not set(UNLOCKED_FIGURES) & set(values)
+    assert values["sim_end_ns"] == pytest.approx(160, abs=1e-3)
+
+
+def test_loop_stuck_at_a_rail_prints_no_row_figures(tmp_path, capsys):
+    # a mismatch sample whose control node sits flat at the rail, 3% below the target
+    t = times(160e-9, 1 / F0 / 20)
+    waves = loop_waves(t, 0.97 * F0 * t)
+    waves["v(xdut.vctrl)"] = np.where(t < 50e-9, 0.1, 1.2)
+    write_raw(tmp_path / "loop.raw", waves)
+    code, values, out = figures(capsys, "--dir", str(tmp_path), "loop")
+    assert code == 0
+    assert values["locked"] == 0
+    assert not set(UNLOCKED_FIGURES) & set(values)
+    assert values["vctrl_v"] == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("damage", ["missing file", "missing vector", "truncated", "absorbing supply", "no oscillation",
@@ -102,23 +119,35 @@ def test_loop_failures(tmp_path, capsys, damage):
     assert "locked" not in values
 
 
-def test_supply_pushing(tmp_path, capsys):
-    t = times(200e-9, 1 / F0 / 50)
-    begin = 100e-9
-    edges = [0, begin, 150e-9]
-    phase = stepped_phase(t, edges, F0 * np.array([1.0, 1.0008, 0.9988]))
+def supply_raw(path, settled_frequency=F0):
+    t = times(210e-9, 1 / F0 / 50)
+    edges = [0, 60e-9, 120e-9, 170e-9]
+    phase = stepped_phase(t, edges, np.array([0.99 * F0, settled_frequency, 1.0008 * F0, 0.9988 * F0]))
     out_p, out_n = differential(phase)
-    vdd = np.where((t > begin) & (t < 150e-9), 1.225, 1.2)
-    vdd[t >= 150e-9] = 1.175
-    write_raw(tmp_path / "supply.raw", {"time": t, "v(out_p)": out_p, "v(out_n)": out_n, "v(en)": np.full(t.size, 1.2),
-                                        "v(vdd)": vdd})
-    code, values, _ = figures(capsys, "--dir", str(tmp_path), "supply", "--from-ns", "100")
+    vdd = np.where((t > 120e-9) & (t < 170e-9), 1.225, 1.2)
+    vdd[t >= 170e-9] = 1.175
+    return write_raw(path, {"time": t, "v(out_p)": out_p, "v(out_n)": out_n, "v(en)": np.full(t.size, 1.2),
+                            "v(vdd)": vdd})
+
+
+def test_supply_pushing(tmp_path, capsys):
+    supply_raw(tmp_path / "supply.raw")
+    code, values, _ = figures(capsys, "--dir", str(tmp_path), "supply", "--from-ns", "120")
     assert code == 0
     assert values["push_pct"] == pytest.approx(0.12, abs=2e-3)
     assert values["f_before_mhz"] == pytest.approx(2600, abs=0.01)
     assert values["vdd_pp_mv"] == pytest.approx(50, rel=1e-9)
     code, _, err = figures(capsys, "--dir", str(tmp_path), "supply", "--from-ns", "300")
     assert code == 1 and "outside" in err
+
+
+def test_supply_not_settled_prints_no_pushing(tmp_path, capsys):
+    # 0.02% off over the 40 ns before the first edge, twice the settling tolerance
+    supply_raw(tmp_path / "supply.raw", settled_frequency=1.0002 * F0)
+    code, values, _ = figures(capsys, "--dir", str(tmp_path), "supply", "--from-ns", "120")
+    assert code == 0
+    assert "push_pct" not in values
+    assert values["f_before_mhz"] == pytest.approx(2600.52, abs=0.01)
 
 
 def test_vco_start(tmp_path, capsys):
