@@ -19,3 +19,15 @@ def test_table_marks_failed_and_missing_runs():
     text = crossings.table(results, ["div_start"], ["slow_cold", "fast_wcs"])
     row = [line for line in text.splitlines() if line.startswith("| div_start")][0]
     assert "| 2 |" in row and row.endswith("| failed |")
+
+
+def test_band_table_names_the_serving_code_or_none():
+    def band(margins):
+        return {code: ({"f_lo_mhz": 2500.0, "f_hi_mhz": 2700.0, "margin_pct": margin}, margin is None)
+                for code, margin in zip(crossings.CODES, margins)}
+    bands = {"fast_wcs": band([3.38, -2.49, 1.36, -0.79]), "slow_bcs": band([1.7, 0.5, None, -3.0])}
+    bands["slow_bcs"][(1, 0)] = ({}, True)
+    text = crossings.band_table(bands, ["fast_wcs", "slow_bcs"])
+    assert "| fast_wcs | 10 | 00 | 3.38 |" in text
+    assert "| slow_bcs | 00 | none (best 00) | 1.7 |" in text
+    assert "| slow_bcs | 10 | failed | failed | failed |" in text
