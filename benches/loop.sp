@@ -28,6 +28,6 @@ tran 5p 250n 0 5p
 write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
 let points = length(time)
 echo "tran_points = $&points"
-rusage totaltime
+rusage time
 .endc
 .end

@@ -17,18 +17,19 @@ meteor_lock supply: whole IP locked, then a 50 mV 10 MHz square on VDD
 .include lib/lo_load.sp
 .include lib/tank_noise.sp
 
-* square from 200 ns: +25 mV, then -25 mV at 250 ns, 200 ps edges
-vdd_ip vdd 0 pwl(0 {vdd} 200n {vdd} 200.2n {vdd+0.025} 250n {vdd+0.025} 250.2n {vdd-0.025} 300n {vdd-0.025})
+* square from 170 ns: +25 mV, then -25 mV at 220 ns, 200 ps edges
+* The loop at slow settles within 0.01% over 40 ns only from about 160 ns.
+vdd_ip vdd 0 pwl(0 {vdd} 170n {vdd} 170.2n {vdd+0.025} 220n {vdd+0.025} 220.2n {vdd-0.025} 260n {vdd-0.025})
 .include lib/loop_rig.sp
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vdd)
-tran 5p 300n 0 5p
+tran 5p 260n 0 5p
 write supply.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vdd)
 let points = length(time)
 echo "tran_points = $&points"
-rusage totaltime
+rusage time
 .endc
 .end
