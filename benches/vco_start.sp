@@ -76,7 +76,7 @@ end
 
 * same run without the tank noise: the core's kick alone
 * The sentinels are set before the measures because a failed meas keeps its old value.
-alter @i.xnoise.inoise[trrandom] = [ 2 20e-12 0 0 0 ]
+alter @i.xnoise.inoise[trrandom] = [ 2 5e-12 0 0 0 ]
 tran 5p 50n 0 5p
 let vd = abs(v(out_p) - v(out_n))
 let quiet_peak = -1
