@@ -177,3 +177,73 @@ The first landing was reviewed as a design review would, reading every netlist, 
      - erodes the CI aim
      - With the precharge every corner locks well inside the budget, so the loop now runs 250 ns and the supply square starts at 200 ns in a 300 ns run. The extracted core, flat with one device per finger, still more than doubles the loop's CPU time, and the CI aim is not met.
      - signoff's time per bench, recorded in the README
+
+Review of the drawn-core landing
+--------------------------------
+
+The landing that drew and extracted the VCO core was reviewed in the same way, with the loop and supply waveforms plotted at every corner, and a fresh reading of the revised plan added cases 21 to 25. Rows marked open stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI took 96 minutes (551 CPU-minutes) of the 120 that a landing may take. Magic writes one device per finger, 335 MOS devices in the core where the schematic has 14, and a loop run with that netlist cost about 50 CPU-minutes. The runs were also longer than the rows seemed to need.
+     - blocks the model and fractional-N work
+     - ``make extract`` writes Magic's netlist through ``signoff extract`` and merges each set of parallel fingers into one device (``python3 -m meteor.fingers``), and both configurations sign off on that netlist with ``extracted``. The merge writes one finger with m set to the count, because PSP's ng form models shared diffusions and ran the core 2.5% fast. Each net's diffusion area and perimeter are spread over its fingers by width, so no finger carries as=0. The loop stays at 250 ns, because a 160 ns run misses the ripple rows while the loop still settles, and the supply square moved to 170 and 220 ns in a 260 ns run.
+     - ``tests/test_fingers.py``; the CPU table and the flat against merged figures in the README
+   * - D2
+     - The tank current runs on 1 um Metal3 trunks of about 190 squares (about 17 ohm) between the pairs and the inductor port, and the varactor gates take about 9 ohm more, which by hand halves the tank's Q. The extraction puts about 150 fF on each tank node, and the core is not mirror-symmetric.
+     - the drawn core would not work as simulated
+     - Open. The core is to be redrawn about a mirror axis with the tank nets as wide top-metal straps over the devices, each tank branch under 1 ohm and each tank node under 60 fF of wiring, printed by the layout script. About 3 of the 4% by which the extracted core ran below the schematic came from the schematic's ng devices, not from the wiring.
+     - the layout script's branch printout (pending)
+   * - D3
+     - The VCO's phase-noise estimate is -99.9 dBc/Hz at 1 MHz at tt against the -110 row, and the varactor gate path, at -100.0, is 19 dB above the tank and core.
+     - blocks phase noise
+     - Open. The tail gate filtered with its capacitor to vdd, the common mode kept off the varactor gates, a lower floor from the gate resistors, and the C-V step spread so that the local Kvco stays under 700 MHz/V.
+     - VCO block bench with its five largest contributors; the model's phase_noise row (pending)
+   * - D4
+     - The supply row is set by the VCO's own pushing, about 107 MHz/V at tt and 128 MHz/V at slow, which the loop cannot correct within a reference cycle, and then by the detector's dead zone, which leaves the error standing for about 25 ns.
+     - blocks supply pushing
+     - Open, and taken once every row of the specification is built. VCO pushing under 50 MHz/V at every corner from a stack budget at 1.055 V and -40 C, and a detector without a dead zone.
+     - ``supply`` at every corner (pending); the VCO block bench's pushing
+   * - D5
+     - With fast transistors and worst-case passives the VCO sat at 2320 MHz at vctrl 0 on code 10, and whether any code reaches 2.6 GHz there was not known.
+     - risk to lock at a passive crossing
+     - ``make crossings`` runs vco_band on every code at the four crossings and names the code that serves each crossing.
+     - the band-code table of ``doc/crossings.md``
+   * - D6
+     - The search record describes a circuit that is no longer in ``ip/``.
+     - the sizing record does not hold
+     - Open, as L9, on the redrawn core, with the chosen point confirmed on the extraction.
+     - ``make search`` record (pending)
+   * - 21
+     - The CPU budget did not add up at the measured rate of about 0.10 CPU-minutes per simulated ns, and the supply run was the longest of all.
+     - misses the CI aim
+     - The budget is written from measured CPU times, the longest benches are listed first, and a looser reltol and a coarser noise source were tried side by side. Neither was taken: reltol 1e-3 left the step count unchanged, and the noise source moved the slow corner's lock point.
+     - CI time and CPU-minutes per bench in the README
+   * - 22
+     - A short loop run let a corner that never locked pass the lock-time row, because the post script printed the run's length as the lock time, and a mismatch sample stuck at a rail passed the ripple row with a flat vctrl.
+     - a row could read met at a corner that never locked
+     - The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, and the supply's prints no push_pct unless the 40 ns before the first edge average within 0.01% of 2.6 GHz.
+     - ``tests/test_post.py`` (an unlocked 160 ns run, a sample stuck at a rail, a supply run not settled); ``loop`` at every corner and on the samples
+   * - 23
+     - The coupling capacitors to the varactor and PMOS gates turn their Metal5 bottom plates to the tank, about 40 fF on each tank node, so the 60 fF rule could not be met, and counting squares alone misses the via and contact resistance.
+     - blocks the drawn-core rules
+     - Open with the redraw. Top plates to the tank in ``ip/vco_core.sp`` and in the layout, and vias and contacts in the branch printout.
+     - the layout script's printout and the extracted wiring per tank node (pending)
+   * - 24
+     - The phase-noise budget held at one Kvco only, although the gate and network parts scale with the square of the local Kvco.
+     - erodes phase noise
+     - Open. The budget is held at the highest local Kvco in the lock window, under 700 MHz/V with a spread C-V step, and R1 counts in the loop's output noise.
+     - VCO block bench parts at every corner; the model's phase_noise row (pending)
+   * - 25
+     - A cascode or a longer tail channel does not fit at slow, where the tail sits about 36 mV above saturation at 1.055 V and -40 C, and a tail-gate filter capacitor to vss would make the tail follow every supply step.
+     - blocks supply pushing at slow
+     - Open. A stack budget at 1.055 V and -40 C first, then about 0.1 V won or the frequency's sensitivity to the tail current lowered. The tail-gate filter capacitor goes to vdd.
+     - the VCO block bench's pushing at slow; ``supply`` at every corner (pending)

@@ -167,3 +167,21 @@ A window of gates spreads the in-phase pulse by about 2.1 times from fast to slo
 ## VCO supply pushing through the tail current
 
 With the re-dimensioned filter the supply bench reads 0.206, 0.246 and 0.155% at tt, slow and fast, against 0.188, 0.228 and 0.141% with the first filter. After the -50 mV edge the VCO at slow runs 0.246% fast for about 20 ns before the loop answers, which is the VCO's own pushing of about 128 MHz/V held by the detector's dead zone, and the slower crossover of the new filter (14 against 26 MHz) takes longer to pull it back at tt. On the VCO block bench (schematic core) the pushing at the loop's lock point read 138 MHz/V at tt and 191 MHz/V at slow against the plan's 50 MHz/V. Holding one node at a time in probe copies of that bench showed that nearly all of it follows the tail current, which falls by about 100 uA (5%) within a nanosecond of a 50 mV fall. About half comes from the bias block's sink, which loses current with its own supply and drain voltage, and half from the tail's own output conductance. The tank's common mode falls with the current, and the varactor gates, AC-coupled to the tank, follow it. Holding vbp, vgb or vvar changed the pushing by under 10%. A compensation device beside the tail mirror diode, with its gate held by a 200 ns filter so that its current moves with VDD and the diode takes up the difference, brought the block bench's figure to 61 MHz/V at tt, 128 MHz/V at slow and 41 MHz/V at fast, and cost about 1 dB of the varactor gate noise estimate. It is not in the IP. Its only loop run also carried the steering pump, which did not settle before the square (2602.5 MHz at slow), so it says nothing about the compensation. At slow the tail's output conductance grows faster than the compensation, so the repair there belongs in the core's tail.
+
+## Merged fingers as one multi-finger device
+
+The first merge of the extracted core wrote each set of parallel fingers as one device with w and ng summed. On vco_band the core then ran about 2.5% above Magic's own netlist (f_lo 2600.9 against 2535.6 MHz at tt, band_covers -0.36% at slow against 2.27%). A single transistor of 24 fingers of 4 um read 81 fF of gate capacitance at 2.6 GHz written as w=96u ng=24 and 118 fF written as 24 devices, with the same drain current, because PSP models ng fingers as one device with shared diffusions, and the drawn core places its fingers apart. The merge now writes one finger's w with m set to the count, which gives the same capacitances as the separate fingers, and vco_band on the merged netlist reads within 1.2 MHz of Magic's netlist at every corner.
+
+The same difference sits in the schematic. With its multi-finger devices written as m copies of one finger, vco_core's schematic on vco_band at tt reads f_lo 2563.3 MHz against 2643.8 MHz as written with ng, so about 3 of the 4% by which the extracted core ran below the schematic come from the finger model and only about 1% from the wiring. The search's samples and the schematic's wire-load estimate were made with the ng form.
+
+## Layout fault build with the merged netlist
+
+The planted layout fault was first built with `make extract`, which writes the merged netlist. `signoff extract` matches the layout against the schematic before it writes Magic's netlist, so it refused the faulted layout and the fault's build failed, which the sign-off counts as no catch. The fault is now built with `make layout` and caught by `make extract` as its command, which fails with the mismatch.
+
+## Loop run of 160 ns
+
+The loop bench was cut to 160 ns, on the plan's reading that every corner settles by 100 ns. With the merged core the last 40 ns of a 160 ns run read 3.62, 6.43 and 4.53 mV of vctrl ripple at tt, slow and fast, and up to 9.19 mV on the mismatch samples, against the 3 mV row. The loop enters 0.1% by 63 to 94 ns but keeps settling for over 100 ns more, which matches the 40 ns time constant of R1 and C1 (450 ohm, 90 pF). The same runs carried to 250 ns read 1.72, 2.62 and 1.91 mV and 1.44 to 2.79 mV on the samples, and the slowest sample still reads 2.96 mV over the 40 ns that end at 240 ns, so the loop stays at 250 ns. The supply square moved from 120 ns to 170 ns for the same reason: at slow the frequency over the 40 ns before a 120 ns edge was 0.032% low, and it first averages within 0.01% over the 40 ns that end at 160 ns.
+
+## Tank noise sampled every 20 ps
+
+The tank noise source draws a new sample every 5 ps, and each sample is a breakpoint, so it sets the whole-IP run's step (1.1 ps on average). With samples every 20 ps at the same noise density a 40 ns loop run took 136 CPU-seconds in place of 278, but in whole 250 ns runs the average step grew to 2.6 ps and the settled vctrl moved by 4.3, 18 and 3.5 mV at tt, slow and fast. At slow the loop then hunted by some 50 mV until 150 ns and read a lock time of 147 ns in place of 73 ns, 3.02 mV of ripple, and a frequency 0.011% off before the supply edge. A new noise draw cannot move a settled loop by 18 mV, so we take the shift as the integration error of the coarser step, and the noise stays at 5 ps. The figures of the sign-off rest on the 5 ps source, and their own step convergence has not been checked.
