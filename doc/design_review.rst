@@ -175,7 +175,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - 20
      - The long runs exceed the 30-minute CI aim once the drawn core, the agreement runs and the faults are added.
      - erodes the CI aim
-     - With the precharge every corner locks well inside the budget, so the loop now runs 250 ns and the supply square starts at 200 ns in a 300 ns run. The extracted core, flat with one device per finger, still more than doubles the loop's CPU time, and the CI aim is not met.
+     - With the precharge every corner locks well inside the budget, so the loop runs 250 ns, and the supply square now starts at 170 ns in a 260 ns run. The extracted core is simulated with its parallel fingers merged (D1), which halves a whole-IP run. CI took 60 minutes on 8 cores, and the aim is not met.
      - signoff's time per bench, recorded in the README
 
 Review of the drawn-core landing
@@ -193,7 +193,7 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
      - Fix
      - Covered by
    * - D1
-     - CI took 96 minutes (551 CPU-minutes) of the 120 that a landing may take. Magic writes one device per finger, 335 MOS devices in the core where the schematic has 14, and a loop run with that netlist cost about 50 CPU-minutes. The runs were also longer than the rows seemed to need.
+     - CI took 96 minutes (551 CPU-minutes) of the 120 that a landing may take. Magic writes one device per finger, 325 MOS fingers in the core where the schematic has 14 devices, and a loop run with that netlist cost about 50 CPU-minutes. The runs were also longer than the rows seemed to need.
      - blocks the model and fractional-N work
      - ``make extract`` writes Magic's netlist through ``signoff extract`` and merges each set of parallel fingers into one device (``python3 -m meteor.fingers``), and both configurations sign off on that netlist with ``extracted``. The merge writes one finger with m set to the count, because PSP's ng form models shared diffusions and ran the core 2.5% fast. Each net's diffusion area and perimeter are spread over its fingers by width, so no finger carries as=0. The loop stays at 250 ns, because a 160 ns run misses the ripple rows while the loop still settles, and the supply square moved to 170 and 220 ns in a 260 ns run.
      - ``tests/test_fingers.py``; the CPU table and the flat against merged figures in the README

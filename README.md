@@ -31,42 +31,42 @@ meteor-lock is a 2.6 GHz integer-N charge-pump PLL for IHP SG13G2 (sg13_lv devic
 
 ## Results
 
-The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps) is now drawn by `layout/vco_core.py` (gdstk) and signed off on its own in `signoff/vco_core.toml`. The rest of the VCO, its bias and logic, is the schematic `vco_ctrl`, and the cell `vco` joins the two. The whole-IP configuration `signoff/meteor_lock.toml` runs the extracted core (capacitance only) inside every bench, and the other blocks as schematics with their wire-load estimates.
+The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps) is now drawn by `layout/vco_core.py` (gdstk) and signed off on its own in `signoff/vco_core.toml`. The rest of the VCO, its bias and logic, is the schematic `vco_ctrl`, and the cell `vco` joins the two. The whole-IP configuration `signoff/meteor_lock.toml` runs the extracted core (capacitance only, with its parallel fingers merged as described under Running it) inside every bench, and the other blocks as schematics with their wire-load estimates.
 
 ### Drawn core
 
-`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS in the clean-clone `.ci/run` at commit "Loop filter 450 ohm, 90 pF, 2 pF with C1 precharge gating the divider": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 222.5 by 260.1 um (57,867 um2) and 744 fF of extracted wiring, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 2 pF.
+`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS in the clean-clone `.ci/run` at commit "Tank noise back at 5 ps samples" (2026-12-24): zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 222.5 by 260.1 um (57,867 um2) and 744 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 2 pF.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_covers | 2% min | 2.48 | 2.27 | 2.87 | extracted |
+| band_covers | 2% min | 2.43 | 2.23 | 2.83 | extracted, merged |
 
-With the searched 1.51 pF the extracted core ran about 4% below the schematic one on the same bench at tt (2448 and 2597 MHz at the window's ends, against 2546 and 2723 MHz from `signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`). The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. The planted layout fault (one band capacitor drawn at half its area) is an LVS mismatch. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
+With the searched 1.51 pF the extracted core ran about 4% below the schematic one on the same bench at tt (2448 and 2597 MHz at the window's ends, against 2546 and 2723 MHz from `signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`). The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. About 3 of those 4% come from the schematic's multi-finger devices, not from the wiring: written with ng, PSP models the fingers as one device with shared diffusions, and the same schematic with its fingers written as m copies reads f_lo 2563.3 MHz at tt against 2643.8 MHz (`signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`, both forms). Magic's own netlist gave 2.48, 2.27 and 2.87% on this row, and the merged one reads about 0.05% lower, from the varactor fingers' junctions that Magic's as=0 made the model recompute. The planted layout fault (one band capacitor drawn at half its area) is a mismatch that `signoff extract` refuses in `make extract`, the step that writes the merged netlist, so the fault is caught by that step. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
 ### Whole loop
 
-The table gives the figures of `.ci/run` on a clean clone with an empty HOME (commit "Loop filter 450 ohm, 90 pF, 2 pF with C1 precharge gating the divider", 2026-12-24), in which `signoff run signoff/meteor_lock.toml` ran every bench with the extracted VCO core and the other blocks as schematics. That run ended in SIGNOFF FAIL for one reason: the pending rows for vctrl_ripple and vctrl_ripple_mismatch had nothing left under them, because the ripple is now met at every corner and on every sample, and both rows have since been removed. Every other failure was on the pending list. Rows that are not met stand on the pending list with their reasons.
+The table gives the figures of the clean-clone `.ci/run` at commit "Tank noise back at 5 ps samples" on a clean clone with an empty HOME (2026-12-24), in which `signoff run signoff/meteor_lock.toml` ran every bench with the merged extracted VCO core and the other blocks as schematics. It ended in SIGNOFF OPEN: every failure is on the pending list. Rows that are not met stand on the pending list with their reasons.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | locks_typical, locks | 1 | 1 | 1 | 1 | met |
-| locked_frequency | 2598.7 to 2601.3 MHz | 2600.066 | 2600.044 | 2599.996 | met |
-| lock_time | 200 ns max | 81.6 | 77.7 | 63.0 | met |
-| vctrl_ripple | 3 mV max | 1.66 | 2.58 | 1.80 | met |
-| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.35, 1.89, 2.26, 2.13, 2.58 | | | met |
-| supply_pushing | 0.2% max | 0.206 | 0.246 | 0.155 | open |
+| locked_frequency | 2598.7 to 2601.3 MHz | 2600.071 | 2600.045 | 2599.997 | met |
+| lock_time | 200 ns max | 87.0 | 73.3 | 62.7 | met |
+| vctrl_ripple | 3 mV max | 1.72 | 2.62 | 1.91 | met |
+| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.44, 2.79, 2.39, 2.19, 2.61 | | | met |
+| supply_pushing | 0.2% max | 0.204 | 0.240 | 0.155 | open |
 | power (tt only) | 8 mW max | 5.72 | | | met |
 | replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met |
 | bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met |
-| vco_startup | 30 ns max | 12.7 | 22.2 | 9.9 | met |
+| vco_startup | 30 ns max | 12.7 | 22.3 | 9.9 | met |
 | divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met |
 | phase_margin, phase_noise, model_agreement | | | | | model not built |
 
-The loop filter is now 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), against 38 to 40 deg for the first filter (1 kohm, 25 pF, 0.3 pF). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. Hold now falls 30.4, 39.6 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.466 V, and the loop settles at 0.369, 0.331 and 0.378 V. With the first filter the same run read lock times of 135.6, 172.6 and 118.2 ns, ripple of 7.5, 12.8 and 7.2 mV and supply pushing of 0.188, 0.228 and 0.141% (clean-clone run at commit "Shunt option for the extracted core's operating point at slow").
+The loop filter is now 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), against 38 to 40 deg for the first filter (1 kohm, 25 pF, 0.3 pF). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. Hold now falls 30.3, 39.1 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.466 V, and the loop settles at 0.368, 0.329 and 0.377 V. The mismatch samples lock in 49.5 to 93.8 ns. With the first filter the same run read lock times of 135.6, 172.6 and 118.2 ns, ripple of 7.5, 12.8 and 7.2 mV and supply pushing of 0.188, 0.228 and 0.141% (clean-clone run at commit "Shunt option for the extracted core's operating point at slow").
 
-The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz in the loop calculation). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run. The start-up and replica amplifier figures in the table are from the same run. They match the first filter's run to within 0.1 ns and 0.1 deg, since those benches do not include the filter.
+The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz in the loop calculation). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run, and the start-up and replica amplifier figures in the table are from it too. The supply square now starts at 170 ns, and the supply row reads 0.204, 0.240 and 0.155% (0.206, 0.246 and 0.155% with Magic's netlist and the square at 200 ns).
 
 ### Reference and feedback paths
 
@@ -78,11 +78,22 @@ A supply step moves the delay of the feedback path (div_buf, div2) far more than
 | the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
 | tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
 
-The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.206, 0.246 and 0.155% with the present one (the sign-off runs above).
+The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.204, 0.240 and 0.155% with the present one (the sign-off run above).
 
 ### Crossing runs
 
-`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and writes `doc/crossings.md`. It was run in parts (`python3 -m meteor.crossings --benches B --jobs 2` for each bench, vco_start at fast with worst-case passives once more with its bypass release allowed past the run, then `--table-only` for the table). The bias, divider, replica amplifier and amplitude detector work at every crossing, and the VCO starts in 12 to 20 ns. The detector block bench fails at every crossing, as it does at the corners. Four cases are open and listed. With slow transistors and best-case passives the VCO at vctrl 0 sits at 2556 MHz, 1.7% below 2.6 GHz, where acquisition from ground needs 2%. With fast transistors and worst-case passives it sits at 2320 MHz on code 10, and its reach to 2.6 GHz there has not been checked. The bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against the 15 ns budget (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps.
+`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and vco_band on every band code at each crossing, and writes `doc/crossings.md`. It was run whole once with the merged core (`python3 -m meteor.crossings --jobs 3`, 64 CPU-minutes). The bias, divider, replica amplifier and amplitude detector work at every crossing, and the VCO starts in 12 to 20 ns. The detector block bench fails at every crossing, as it does at the corners. At vctrl 0 the VCO sits at 2556 MHz with slow transistors and best-case passives on code 00, 1.7% below 2.6 GHz, where acquisition from ground needs 2%. The bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against the 15 ns budget (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps.
+
+Every crossing has a band code that puts 2.6 GHz inside the lock window, but not always the corner's code and not always with the 2% margin that band_covers asks at the corners:
+
+| Crossing | Corner's code | Best code | Its margin, % |
+|---|---|---|---|
+| ss, 1.08 V, -40 C, typical passives | 00 | 01 | 1.59 |
+| ff, 1.08 V, 105 C, best-case passives | 10 | 11 | 2.13 |
+| ff, 1.32 V, 105 C, worst-case passives | 10 | 00 | 3.38 |
+| ss, 1.08 V, -40 C, best-case passives | 00 | 11 | 1.97 |
+
+On the corner's own code the band misses 2.6 GHz at three of the four crossings (-0.06, 1.80, -0.79 and -2.66%), so the code follows the passives as well as the transistors. The two crossings without a 2% code stand on the pending list.
 
 ## Running it
 
@@ -92,9 +103,10 @@ Run the whole loop at the typical corner, printing lock time and frequency:
 
     make loop
 
-Draw the VCO core into `build/gds/vco_core.gds` (the sign-off target does this first):
+Draw the VCO core into `build/gds/vco_core.gds`, then write its merged extracted netlist `build/extracted/vco_core.merged.spice`, which every configuration simulates (the sign-off, bench and loop targets do this first):
 
     make layout
+    make extract
 
 Run the tests (pytest, then every configuration in `signoff/`, whole):
 
@@ -104,7 +116,35 @@ One bench at one corner while designing:
 
     make bench BENCH=vco_start CORNER=slow
 
-The loop bench runs 250 ns with a 5 ps maximum step and saves only the measured nodes, and the supply bench starts its square at 200 ns in a 300 ns run. Both were 300 and 400 ns before the precharge brought every corner's lock time under 100 ns. A 300 ns loop run at tt took 274,435 time points with `reltol=1e-4` and 274,621 with `reltol=3e-4` on the schematic core, so the tolerance does not set the step and stays at 1e-4. The extracted core is flat, one device per finger (335 transistors in place of about 30), so each loop run now takes about 50 minutes of CPU time. The loop and supply benches allow 150 minutes. The whole `.ci/run` on a clean clone took 115 minutes of wall time on 8 cores (572 CPU-minutes) at commit "Loop filter 450 ohm, 90 pF, 2 pF with C1 precharge gating the divider", against the 30-minute aim. Design simulations outside CI shared the cores with it for most of that time. The run before it, with the longer benches and no other load, took 91 minutes (535 CPU-minutes). Most of the time goes to the eight loop runs (three corners and five samples) and the three supply runs, about 50 CPU-minutes each with the extracted core.
+### Extracted core and run time
+
+Magic writes the drawn core as one device per finger, 325 MOS fingers where the schematic has 14 devices, and a whole-IP run spends most of its time in them. `make extract` therefore writes Magic's netlist with `signoff extract` and then merges each set of parallel fingers (same model, gate, bulk, length, width and pair of diffusion nets, either orientation) into one device with `python3 -m meteor.fingers`. Both configurations name the merged netlist with `extracted`, so the sign-off matches it against the schematic and checks its capacitance against Magic's. The merged device is one finger with m set to the count, not w and ng summed, because PSP models ng fingers as one device with shared diffusions: written with ng, the merged core ran 2.5% above Magic's netlist on vco_band. Magic also puts a shared diffusion's whole area on one finger and writes as=0 on the others, which makes the kit's model recompute their junctions, so the script spreads each net's diffusion area and perimeter over its fingers in proportion to width. Every capacitor and resistor is kept. `-D merged=` on either configuration simulates Magic's own netlist instead.
+
+The loop bench at tt, 160 ns long, with each netlist of the same layout (`signoff sim signoff/meteor_lock.toml loop --corner tt --samples 0`, one run at a time beside other runs):
+
+| Netlist | lock_ns | f_avg_mhz | vctrl_ripple_mv | CPU-minutes |
+|---|---|---|---|---|
+| Magic's, one device per finger | 81.60 | 2600.121 | 3.19 | 34.3 |
+| Magic's, fingers kept, diffusion spread (`--spread-only`) | 87.04 | 2600.141 | 3.65 | 37.7 |
+| merged | 87.05 | 2600.140 | 3.62 | 15.9 |
+| merged, reltol 1e-3 | 87.07 | 2600.137 | 3.73 | 15.5 |
+
+The merge itself moves lock_ns by 0.01 ns, f_avg_mhz by 0.0001% and the ripple by 0.03 mV, against the spread netlist with every finger kept. Magic's netlist as written differs by 5.4 ns and 0.43 mV, and the difference is its as=0 fingers: the 107 varactor fingers that carry as=0 get junctions recomputed by the kit's model, about 0.25 pF more on the varactor node than the layout has. On vco_band the merged core reads 1.2 MHz above Magic's netlist at the window's ends. A looser reltol of 1e-3 gave 146,185 time points against 146,150, so the tolerance does not set the step and stays at 1e-4. The step is set by the tank noise source, whose new sample every 5 ps is a breakpoint. With samples every 20 ps a run took half the CPU time, but it moved the slow corner's settled control voltage by 18 mV and its lock time from 73 to 147 ns, so the noise source stays at 5 ps (`doc/failures.md`).
+
+The loop bench runs 250 ns with a 5 ps maximum step and saves only the measured nodes. A 160 ns run was tried and missed the ripple rows at every corner (3.6 mV at tt, 6.4 mV at slow and up to 9.2 mV on the samples), because the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz, which the slow corner first does over the 40 ns that end at 160 ns. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there.
+
+CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `signoff sim` (several runs shared the cores, which adds up to about a fifth):
+
+| Bench | Before: Magic's netlist | After: merged netlist |
+|---|---|---|
+| loop | about 56 (250 ns) | 15.9 (160 ns), 30.2 (250 ns, eight runs at once) |
+| supply | 66.9 (square at 200 ns, 300 ns) | 21.7 (square at 120 ns, 210 ns) |
+| vco_start | 12.8 | 3.9 |
+| bias_start | 3.2 | 3.2 |
+| div_start | 0.2 | 0.2 |
+| cp_stability | 0.05 | 0.04 |
+
+The whole `.ci/run` on a clean clone with an empty HOME took 60.3 minutes of wall time on 8 cores at commit "Tank noise back at 5 ps samples", against the 30-minute aim and the 45 minutes that the plan holds, and it passed (pytest 133 passed, meteor_lock SIGNOFF OPEN, vco_core SIGNOFF PASS). The crossing runs shared the cores with it for its last 30 minutes. Its eleven whole-IP runs took 318 CPU-minutes by ngspice's own count, 27.7 to 31.1 for each 250 ns loop run and 28.6 to 29.0 for each 260 ns supply run, against 96 minutes and 551 CPU-minutes for the whole CI with Magic's netlist. The eight runs of the first wave took 28 minutes together, and the three remaining mismatch samples another 28. The 30-minute aim is missed because the loop must run 250 ns for the ripple rows, and the room for the three agreement runs and the fractional run is not there yet.
 
 The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
 
