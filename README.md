@@ -41,7 +41,7 @@ The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps
 |---|---|---|---|---|---|
 | band_covers | 2% min | 2.43 | 2.23 | 2.83 | extracted, merged |
 
-With the searched 1.51 pF the extracted core ran about 4% below the schematic one on the same bench at tt (2448 and 2597 MHz at the window's ends, against 2546 and 2723 MHz from `signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`). The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. About 3 of those 4% come from the schematic's multi-finger devices, not from the wiring: written with ng, PSP models the fingers as one device with shared diffusions, and the same schematic with its fingers written as m copies reads f_lo 2563.3 MHz at tt against 2643.8 MHz (`signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`, both forms). Magic's own netlist gave 2.48, 2.27 and 2.87% on this row, and the merged one reads about 0.05% lower, from the varactor fingers' junctions that Magic's as=0 made the model recompute. The planted layout fault (one band capacitor drawn at half its area) is a mismatch that `signoff extract` refuses in `make extract`, the step that writes the merged netlist, so the fault is caught by that step. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
+With the searched 1.51 pF the extracted core ran about 4% below the schematic one on the same bench at tt (2448 and 2597 MHz at the window's ends, against 2546 and 2723 MHz from `signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`). The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. About 3 of those 4% come from the schematic's multi-finger devices, not from the wiring: written with ng, PSP models the fingers as one device with shared diffusions, and the same schematic with its fingers written as m copies reads f_lo 2563.3 MHz at tt against 2643.8 MHz (`signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`, the m form in a scratch copy of the project whose `ip/vco_core.sp` was rewritten for the run and not committed). Magic's own netlist gave 2.48, 2.27 and 2.87% on this row (the previous landing's clean-clone run, and again here with `-D merged=`), and the merged one reads about 0.05% lower, from the varactor fingers' junctions that Magic's as=0 made the model recompute. The planted layout fault (one band capacitor drawn at half its area) is a mismatch that `signoff extract` refuses in `make extract`, the step that writes the merged netlist, so the fault is caught by that step. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -120,7 +120,7 @@ One bench at one corner while designing:
 
 Magic writes the drawn core as one device per finger, 325 MOS fingers where the schematic has 14 devices, and a whole-IP run spends most of its time in them. `make extract` therefore writes Magic's netlist with `signoff extract` and then merges each set of parallel fingers (same model, gate, bulk, length, width and pair of diffusion nets, either orientation) into one device with `python3 -m meteor.fingers`. Both configurations name the merged netlist with `extracted`, so the sign-off matches it against the schematic and checks its capacitance against Magic's. The merged device is one finger with m set to the count, not w and ng summed, because PSP models ng fingers as one device with shared diffusions: written with ng, the merged core ran 2.5% above Magic's netlist on vco_band. Magic also puts a shared diffusion's whole area on one finger and writes as=0 on the others, which makes the kit's model recompute their junctions, so the script spreads each net's diffusion area and perimeter over its fingers in proportion to width. Every capacitor and resistor is kept. `-D merged=` on either configuration simulates Magic's own netlist instead.
 
-The loop bench at tt, 160 ns long, with each netlist of the same layout (`signoff sim signoff/meteor_lock.toml loop --corner tt --samples 0`, one run at a time beside other runs):
+The loop bench at tt with each netlist of the same layout, with the deck cut to 160 ns while that length was tried (`signoff sim signoff/meteor_lock.toml loop --corner tt --samples 0` on the work tree after commit "Merged extraction of the VCO core", beside other runs; the reltol run is the same deck run by ngspice with both reltol options at 1e-3):
 
 | Netlist | lock_ns | f_avg_mhz | vctrl_ripple_mv | CPU-minutes |
 |---|---|---|---|---|
@@ -133,7 +133,7 @@ The merge itself moves lock_ns by 0.01 ns, f_avg_mhz by 0.0001% and the ripple b
 
 The loop bench runs 250 ns with a 5 ps maximum step and saves only the measured nodes. A 160 ns run was tried and missed the ripple rows at every corner (3.6 mV at tt, 6.4 mV at slow and up to 9.2 mV on the samples), because the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz, which the slow corner first does over the 40 ns that end at 160 ns. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there.
 
-CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `signoff sim` (several runs shared the cores, which adds up to about a fifth):
+CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `signoff sim` (several runs shared the cores, which adds up to about a fifth). Before is commit "Loop calculation names the first filter and the filter as drawn". After is the merged netlist on the work tree while the shorter lengths were tried (160 ns loop, square at 120 ns), and the 250 ns loop figure is `signoff sim signoff/meteor_lock.toml loop` at every corner and sample, eight runs at once:
 
 | Bench | Before: Magic's netlist | After: merged netlist |
 |---|---|---|
