@@ -50,6 +50,13 @@ cw_clk clk 0 4f
 cw_fb fb 0 5f
 cw_out_p out_p 0 10f
 cw_out_n out_n 0 10f
+* the drawn core's own tank wiring, which its schematic cannot hold, from the merged extraction of
+* the core drawn about its mirror axis (make extract): 153.6 fF on each tank node, 14.2 fF of it
+* to the other tank node and the rest to the core's other nets (vss 64, tail 56, the gates 13);
+* the sizing search runs this bench, so this is its wire-load model too
+cw_core_p out_p 0 139.4f
+cw_core_n out_n 0 139.4f
+cw_core_pn out_p out_n 14.2f
 xloadp out_p vdd_load 0 lo_load
 xloadn out_n vdd_load 0 lo_load
 xnoise out_p out_n tank_noise

@@ -200,8 +200,8 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
    * - D2
      - The tank current runs on 1 um Metal3 trunks of about 190 squares (about 17 ohm) between the pairs and the inductor port, and the varactor gates take about 9 ohm more, which by hand halves the tank's Q. The extraction puts about 150 fF on each tank node, and the core is not mirror-symmetric.
      - the drawn core would not work as simulated
-     - Open. The core is to be redrawn about a mirror axis with the tank nets as wide top-metal straps over the devices, each tank branch under 1 ohm and each tank node under 60 fF of wiring, printed by the layout script. About 3 of the 4% by which the extracted core ran below the schematic came from the schematic's ng devices, not from the wiring.
-     - the layout script's branch printout (pending)
+     - ``layout/vco_core.py`` redraws the core about a horizontal mirror axis: the tail mirror, the PMOS pair (finger pairs A B B A), the NMOS pair and the band switches on the axis, out_p's devices and capacitors above it and out_n's below, two TopMetal2 straps 14 to 24.7 um wide over them with the inductor ports at their right ends, every capacitor's top plate on its strap through TopVia2. Each tank stripe rises on Metal2 to Metal3 to Metal5 plates on its own side of the row and through TopVia1 to a TopMetal1 pad under the strap. The script prints every branch's cuts, squares and resistance from the kit's sheet and cut resistances and fails over 1 ohm of wiring: the NMOS pair 0.76 ohm, the PMOS pair 0.34, the fixed capacitor 0.08, band 1 0.52 and 0.59, band 0 0.97, the varactor path 0.29, with the devices' own contacts and gate poly printed beside (0.13 to 0.52 ohm); the tank Q with the inductor's Q of 10 is 9.4, mostly from the varactor path's own gate poly and contacts (its Q about 75), and the straps carry 1.4 mA/um at 19 mA against 16. Each tank node carries 153.6 fF of extracted wiring against the 60 fF budget, which stays pending (tank_wiring); band_covers holds at 2.57, 2.39 and 2.80%.
+     - the layout script's printout and ``tests/test_layout.py``; ``signoff/vco_core.toml``; ``loop`` at every corner on the redrawn core
    * - D3
      - The VCO's phase-noise estimate is -99.9 dBc/Hz at 1 MHz at tt against the -110 row, and the varactor gate path, at -100.0, is 19 dB above the tank and core.
      - blocks phase noise
@@ -235,8 +235,8 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
    * - 23
      - The coupling capacitors to the varactor and PMOS gates turn their Metal5 bottom plates to the tank, about 40 fF on each tank node, so the 60 fF rule could not be met, and counting squares alone misses the via and contact resistance.
      - blocks the drawn-core rules
-     - Open with the redraw. Top plates to the tank in ``ip/vco_core.sp`` and in the layout, and vias and contacts in the branch printout.
-     - the layout script's printout and the extracted wiring per tank node (pending)
+     - The coupling capacitors' top plates go to the tank in ``ip/vco_core.sp`` and in the layout, and their Metal5 bottom plates now load the gates (about 6 to 7 fF from each tank node to vg and gp remain, through fringe). The branch printout counts every cut, contact and square. The tank nodes still carry 153.6 fF, mostly to vss and to the PMOS pair's tail, so the 60 fF rule is not met yet.
+     - the layout script's printout; the extracted wiring per tank node in the README (tank_wiring pending)
    * - 24
      - The phase-noise budget held at one Kvco only, although the gate and network parts scale with the square of the local Kvco.
      - erodes phase noise

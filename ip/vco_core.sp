@@ -24,13 +24,14 @@ xmt tail ib_tail vdd vdd sg13_lv_pmos w={wt} l={lt} ng={max(1,floor(wt/wf+0.5))}
 xmtoff ib_tail en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmtlo tail en_b vss vss sg13_lv_nmos w=1u l=0.13u
 
-* cross-coupled pairs, PMOS gates AC-coupled
+* cross-coupled pairs, PMOS gates AC-coupled; every coupling capacitor turns its top plate
+* (first terminal) to the tank, so its Metal5 bottom plate loads the gate and not the tank
 xmn1 out_p out_n vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/wf+0.5))}
 xmn2 out_n out_p vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/wf+0.5))}
 xmp1 out_p gp_p tail tail sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/wf+0.5))}
 xmp2 out_n gp_n tail tail sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/wf+0.5))}
-xccp gp_p out_n cap_cmim w={side_cc} l={side_cc}
-xccn gp_n out_p cap_cmim w={side_cc} l={side_cc}
+xccp out_n gp_p cap_cmim w={side_cc} l={side_cc}
+xccn out_p gp_n cap_cmim w={side_cc} l={side_cc}
 
 * output clamps of the start kick, driven from vco_ctrl
 xmlop out_p kc_p vss vss sg13_lv_nmos w={wcl} l=0.13u
@@ -43,8 +44,8 @@ xcfn out_n vss cap_cmim w={side_cf} l={side_cf}
 * varactors
 xvp vvar vg_p vvar vss sg13_lv_nmos w={wv} l={lv} ng={max(1,floor(wv/wf+0.5))}
 xvn vvar vg_n vvar vss sg13_lv_nmos w={wv} l={lv} ng={max(1,floor(wv/wf+0.5))}
-xcvp vg_p out_p cap_cmim w={side_ccv} l={side_ccv}
-xcvn vg_n out_n cap_cmim w={side_ccv} l={side_ccv}
+xcvp out_p vg_p cap_cmim w={side_ccv} l={side_ccv}
+xcvn out_n vg_n cap_cmim w={side_ccv} l={side_ccv}
 
 * band 0, one unit
 xb0cp out_p b0p cap_cmim w={side_cu} l={side_cu}

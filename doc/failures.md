@@ -185,3 +185,15 @@ The loop bench was cut to 160 ns, on the plan's reading that every corner settle
 ## Tank noise sampled every 20 ps
 
 The tank noise source draws a new sample every 5 ps, and each sample is a breakpoint, so it sets the whole-IP run's step (1.1 ps on average). With samples every 20 ps at the same noise density a 40 ns loop run took 136 CPU-seconds in place of 278, but in whole 250 ns runs the average step grew to 2.6 ps and the settled vctrl moved by 4.3, 18 and 3.5 mV at tt, slow and fast. At slow the loop then hunted by some 50 mV until 150 ns and read a lock time of 147 ns in place of 73 ns, 3.02 mV of ripple, and a frequency 0.011% off before the supply edge. A new noise draw cannot move a settled loop by 18 mV, so we take the shift as the integration error of the coarser step, and the noise stays at 5 ps. The figures of the sign-off rest on the 5 ps source, and their own step convergence has not been checked.
+
+## Redrawn core: tank wiring across the axis and on one side only
+
+The first cut of the core drawn about its mirror axis put 200.8 fF of extracted wiring on out_p and 176.4 fF on out_n (Magic's netlist through `make extract`). Its tank plates (Metal3 to Metal5 over each pair row) met at the row's middle with 0.21 um between out_p's and out_n's, and the TopMetal1 pads with 1.64 um, which gave 47.9 fF from one tank node to the other. The pairs' source stripes rose to the ring above the row only, beside the out_p stripes, so out_p saw 17 fF more of tail and 7 fF more of vss than out_n. The plates now start 0.5 um inside the row's edge on their own side, the pads 1.5 um off the axis, and the source stripes reach both ring sides. The strap no longer covers the mirror rows below the varactors' capacitor. Each tank node now carries 153.6 fF, 14.2 fF of it to the other tank node, against the 60 fF that the architecture's section "The drawn core" allows; the rest is about 64 fF to vss and 56 fF to tail (the PMOS pair's source stripes and its well). This stays on the pending list.
+
+## Redrawn core: varactor source and drain plate in strips
+
+The Metal3 and Metal4 plate that joins the two varactor rows across the axis is over 30 um wide, which the kit allows only with slits, so it was cut into four strips. The strips joined nothing to each other, and stripes under the gaps joined no strip, so LVS found 27 varactor devices on 24 nets against 9 devices on 21. Each strip now covers whole stripes and ends halfway to the next, and the strips join on one Metal5 bar along the axis.
+
+## Redrawn core: TopVia2 space
+
+The cut arrays were centred from an off-grid origin and each cut snapped on its own, so neighbouring TopVia2 cuts at a 1.96 um pitch could land 1.055 um apart against the 1.06 um rule. The array's origin is snapped first now.
