@@ -35,13 +35,30 @@ The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps
 
 ### Drawn core
 
-`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS in the clean-clone `.ci/run` at commit "Tank noise back at 5 ps samples" (2026-12-24): zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 222.5 by 260.1 um (57,867 um2) and 744 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 2 pF.
+`layout/vco_core.py` draws the core about a horizontal mirror axis between out_p and out_n. Along the axis from the left sit the tail mirror (two rows mirrored about the axis, the diode's fingers in the middle of each) with its enable pull-up, the PMOS pair (finger pairs A B B A, in a well on the tail net), the tail pull-down, the NMOS pair (single fingers at both ends, pairs between, dummy poly at both ends), the start clamps, the fixed capacitors' ground bridge, and the band 1 and band 0 switches. Everything of out_p lies above the axis and everything of out_n below it: the varactor rows under their coupling capacitors, the PMOS gates' coupling capacitors, the fixed capacitors and the band units. Each device row has its own ring of substrate or well ties, and two Metal1 rails along the axis tie the substrate rings to vss. The tank nets are two TopMetal2 straps, 14 to 24.7 um wide, that run over the pairs, the clamps and every capacitor, with the inductor ports labelled at their right ends. Every capacitor turns its top plate to the tank (the coupling capacitors too, in `ip/vco_core.sp` as in the layout) and meets its strap through a TopVia2 array. Each tank stripe of a pair row rises on Metal2 to Metal3 to Metal5 plates on its own side of the row and through TopVia1 to a TopMetal1 pad under its strap. The NMOS pair's gate bars lie under the stripes of their own net, which gives the cross-coupling without a crossing wire.
+
+The script prints each tank branch's cuts, squares and series resistance from the kit's typical sheet and cut resistances (its parasitic technology file and the process specification's contact and via table; Vmim has no figure there and takes TopVia1's), counted in series from the strap to the device, and fails when a branch's wiring passes 1 ohm. The devices' own contacts and the varactors' gate poly are printed beside the wiring. From `python3 layout/vco_core.py` (drawn layout):
+
+| Tank branch (each side) | Wiring, ohm | Contacts and gate poly, ohm | Branch Q |
+|---|---|---|---|
+| NMOS pair drains | 0.760 | 0.309 | |
+| PMOS pair drains | 0.344 | 0.129 | |
+| fixed capacitor | 0.081 | 0 | 582 |
+| band 1 unit (out_p, out_n) | 0.519, 0.589 | 0.258, 0.309 | 328, 284 |
+| band 0 unit | 0.972 | 0.515 | 343 |
+| varactor path with its gate wiring | 0.289 | 0.509 | 75 |
+
+The gate paths are printed too, without the 1 ohm rule, since they carry only the gates' charge: the NMOS pair's gates 1.10 ohm of wiring and 0.83 ohm of poly contacts (Q 564 with their 56 fF), the PMOS gates' coupling path 0.70 and 0.31 ohm (Q 404 with 150 fF). The tank Q that the branches leave with the inductor's Q of 10 is 9.43, most of the loss being the varactor fingers' own gate poly and contacts. The straps carry 1.36 mA/um at the largest circulating current of 19 mA rms, against the kit's 16 mA/um for TopMetal2 at 105 C.
+
+`signoff run signoff/vco_core.toml` on the work tree at commit "VCO core redrawn about a mirror axis" ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 765 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 2 pF.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_covers | 2% min | 2.43 | 2.23 | 2.83 | extracted, merged |
+| band_covers | 2% min | 2.57 | 2.39 | 2.80 | extracted, merged, redrawn core |
+| f at the window's ends, MHz | | 2533.3, 2695.5 | 2537.8, 2664.2 | 2527.1, 2729.2 | the same run |
+| band_covers, first drawn core | 2% min | 2.43 | 2.23 | 2.83 | clean-clone CI at commit "Tank noise back at 5 ps samples" |
 
-With the searched 1.51 pF the extracted core ran about 4% below the schematic one on the same bench at tt (2448 and 2597 MHz at the window's ends, against 2546 and 2723 MHz from `signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`). The extraction puts about 150 fF on each tank node, where the wire-load estimate gave 27 fF. The fixed tank capacitor was therefore lowered from the searched 1.51 pF to 1.30 pF. About 3 of those 4% come from the schematic's multi-finger devices, not from the wiring: written with ng, PSP models the fingers as one device with shared diffusions, and the same schematic with its fingers written as m copies reads f_lo 2563.3 MHz at tt against 2643.8 MHz (`signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`, the m form in a scratch copy of the project whose `ip/vco_core.sp` was rewritten for the run and not committed). Magic's own netlist gave 2.48, 2.27 and 2.87% on this row (the previous landing's clean-clone run, and again here with `-D merged=`), and the merged one reads about 0.05% lower, from the varactor fingers' junctions that Magic's as=0 made the model recompute. The planted layout fault (one band capacitor drawn at half its area) is a mismatch that `signoff extract` refuses in `make extract`, the step that writes the merged netlist, so the fault is caught by that step. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
+The band moved up by about 0.3% with the redraw, well inside the window, so the fixed capacitor stays at 1.30 pF. Each tank node carries 153.6 fF of extracted wiring (the merged netlist of `make extract`), against 150 fF on the first drawn core and the 60 fF that the architecture's section "The drawn core" allows: 64 fF to vss (substrate, the rails and the rings under the tank stacks), 56 fF to tail (the PMOS pair's source stripes beside its drain stripes, and its well), 14.2 fF to the other tank node and 13 fF to the gates. The first cut of the redraw had 200.8 and 176.4 fF, with 47.9 fF between the tank nodes across the axis, and `doc/failures.md` tells what changed. The 60 fF budget stays on the pending list (tank_wiring). The schematic holds only devices, so the estimate of this wiring sits in the VCO block bench, which the sizing search runs: 139.4 fF from each tank node to ground and 14.2 fF between them. About 3 of the 4% by which the first drawn core ran below the schematic came from the schematic's multi-finger devices, not from the wiring: written with ng, PSP models the fingers as one device with shared diffusions, and the same schematic with its fingers written as m copies read f_lo 2563.3 MHz at tt against 2643.8 MHz (`signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`, the m form in a scratch copy of the project whose `ip/vco_core.sp` was rewritten for the run and not committed). The planted layout fault (one band capacitor drawn at half its area) is a mismatch that `signoff extract` refuses in `make extract`, the step that writes the merged netlist, so the fault is caught by that step. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -68,6 +85,19 @@ The loop filter is now 450 ohm, 90 pF and 2 pF drawn, from the loop calculation 
 
 The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz in the loop calculation). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run, and the start-up and replica amplifier figures in the table are from it too. The supply square now starts at 170 ns, and the supply row reads 0.204, 0.240 and 0.155% (0.206, 0.246 and 0.155% with Magic's netlist and the square at 200 ns).
 
+On the redrawn core, the loop bench at each corner (`signoff sim signoff/meteor_lock.toml loop --corner C --samples 0` on the work tree at commit "VCO core redrawn about a mirror axis", merged extracted core, three runs at once beside the crossing runs) read:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lock_ns | 101.2 | 78.4 | 63.1 |
+| f_avg_mhz | 2600.090 | 2600.047 | 2599.998 |
+| vctrl_ripple_mv | 1.70 | 2.63 | 1.81 |
+| power_mw | 5.73 | 4.31 | 7.95 |
+| settled vctrl, V | 0.379 | 0.336 | 0.379 |
+| CPU-minutes by ngspice's count | 24.9 | 24.7 | 25.0 |
+
+Every row that these runs read is met as before. The lock at tt now takes 101.2 ns against 87.0 ns on the first drawn core, past the 90 ns that the architecture's section "Benches and the CPU budget" sets as a design target (the row is 200 ns). The settled control voltage at tt moved from 0.368 to 0.379 V with the redraw, and the cause of the later entry into 0.1% has not been analysed yet.
+
 ### Reference and feedback paths
 
 A supply step moves the delay of the feedback path (div_buf, div2) far more than that of a two-inverter reference buffer, and the loop reads the difference as a phase step. The reference buffer therefore now carries copies of the feedback path's stages behind a delay trim pair. The path delay bench (`make block BENCH=path_delay CORNER=C`, schematic) drives the tank nodes with an ideal 884 mV sine and reads both delays at the corner's supply and 25 mV either side.
@@ -82,18 +112,18 @@ The supply bench with these stages and the extracted core read 0.188, 0.228 and 
 
 ### Crossing runs
 
-`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and vco_band on every band code at each crossing, and writes `doc/crossings.md`. It was run whole once with the merged core (`python3 -m meteor.crossings --jobs 3`, 64 CPU-minutes). The bias, divider, replica amplifier and amplitude detector work at every crossing, and the VCO starts in 12 to 20 ns. The detector block bench fails at every crossing, as it does at the corners. At vctrl 0 the VCO sits at 2556 MHz with slow transistors and best-case passives on code 00, 1.7% below 2.6 GHz, where acquisition from ground needs 2%. The bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against the 15 ns budget (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps.
+`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and vco_band on every band code at each crossing, and writes `doc/crossings.md`. It was run whole again on the redrawn core (`python3 -m meteor.crossings --jobs 3` on the work tree at commit "VCO core redrawn about a mirror axis", merged extraction). The bias, divider, replica amplifier and amplitude detector work at every crossing, and the VCO starts in 12 to 19 ns. The detector block bench fails at every crossing, as it does at the corners. At vctrl 0 the VCO sits at 2553 MHz with slow transistors and best-case passives on code 00, 1.7% below 2.6 GHz, where acquisition from ground needs 2%. The bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against the 15 ns budget (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps.
 
 Every crossing has a band code that puts 2.6 GHz inside the lock window, but not always the corner's code and not always with the 2% margin that band_covers asks at the corners:
 
 | Crossing | Corner's code | Best code | Its margin, % |
 |---|---|---|---|
-| ss, 1.08 V, -40 C, typical passives | 00 | 01 | 1.59 |
-| ff, 1.08 V, 105 C, best-case passives | 10 | 11 | 2.13 |
-| ff, 1.32 V, 105 C, worst-case passives | 10 | 00 | 3.38 |
-| ss, 1.08 V, -40 C, best-case passives | 00 | 11 | 1.97 |
+| ss, 1.08 V, -40 C, typical passives | 00 | 01 | 1.71 |
+| ff, 1.08 V, 105 C, best-case passives | 10 | 11 | 2.11 |
+| ff, 1.32 V, 105 C, worst-case passives | 10 | 00 | 3.12 |
+| ss, 1.08 V, -40 C, best-case passives | 00 | 11 | 1.94 |
 
-On the corner's own code the band misses 2.6 GHz at three of the four crossings (-0.06, 1.80, -0.79 and -2.66%), so the code follows the passives as well as the transistors. The two crossings without a 2% code stand on the pending list.
+The band margin of every code at every crossing is in `doc/crossings.md`. On the corner's own code the band reaches 0.12 and 1.75% past 2.6 GHz at the first two crossings and misses it at the other two (-0.75 and -2.47%), so the code follows the passives as well as the transistors. The two crossings without a 2% code stand on the pending list.
 
 ## Running it
 

@@ -14,9 +14,9 @@ Do not edit by hand.
 | Bench | Read against | Figure | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
 |---|---|---|---|---|---|---|
 | bias_start | start-up row 20 ns, budget 15 ns | start_ns | 11.47 | 15.73 | 14.24 | 11.87 |
-| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | start_ns | 19.39 | 12.28 | 14.01 | 17.72 |
-| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | quiet_start_ns | 19.56 | 12.4 | 14.15 | 17.87 |
-| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | f_mhz | 2491 | 2457 | 2320 | 2556 |
+| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | start_ns | 19.05 | 12.12 | 13.79 | 17.78 |
+| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | quiet_start_ns | 19.67 | 12.27 | 13.85 | 17.93 |
+| vco_start | start-up row 30 ns; at vctrl 0 under 2548 MHz | f_mhz | 2488 | 2459 | 2322 | 2553 |
 | div_start | start-up row, 20 ns | start_ns | 1.952 | 1.097 | 1.081 | 2.693 |
 | cp_stability | stability row, 45 deg | pm_deg | 67.45 | 70.28 | 66.7 | 66.9 |
 | amp_det | about 200 mV, 0 on a common-mode step | release_amp_mv | 302.8 | 488.5 | 495.2 | 310.3 |
@@ -33,26 +33,26 @@ window reach at least 2% past 2.6 GHz, as the band_covers row asks at the corner
 
 | Crossing | Code | f_lo_mhz | f_hi_mhz | margin_pct |
 |---|---|---|---|---|
-| slow_cold | 00 | 2601.6 | 2733.4 | -0.059936 |
-| slow_cold | 01 | 2558.8 | 2685.6 | 1.5863 |
-| slow_cold | 10 | 2512.6 | 2634.2 | 1.3172 |
-| slow_cold | 11 | 2476.3 | 2594 | -0.22947 |
-| fast_hot_low | 00 | 2636.1 | 2787 | -1.3893 |
-| fast_hot_low | 01 | 2596.5 | 2742.1 | 0.13362 |
-| fast_hot_low | 10 | 2553.3 | 2693.2 | 1.7961 |
-| fast_hot_low | 11 | 2519.7 | 2655.4 | 2.1311 |
-| fast_wcs | 00 | 2501.8 | 2687.9 | 3.3815 |
-| fast_wcs | 01 | 2459.1 | 2635.4 | 1.3599 |
-| fast_wcs | 10 | 2413.3 | 2579.5 | -0.78922 |
-| fast_wcs | 11 | 2376.9 | 2535.4 | -2.4858 |
-| slow_bcs | 00 | 2669.1 | 2807.2 | -2.6585 |
-| slow_bcs | 01 | 2628.2 | 2761 | -1.0829 |
-| slow_bcs | 10 | 2583.5 | 2710.7 | 0.63415 |
-| slow_bcs | 11 | 2548.8 | 2671.8 | 1.9701 |
+| slow_cold | 00 | 2596.9 | 2727.8 | 0.11806 |
+| slow_cold | 01 | 2555.7 | 2681.8 | 1.7058 |
+| slow_cold | 10 | 2514.6 | 2636.2 | 1.3934 |
+| slow_cold | 11 | 2477.1 | 2594.7 | -0.20229 |
+| fast_hot_low | 00 | 2630.7 | 2779.9 | -1.1813 |
+| fast_hot_low | 01 | 2592.6 | 2736.8 | 0.28379 |
+| fast_hot_low | 10 | 2554.5 | 2694.1 | 1.7497 |
+| fast_hot_low | 11 | 2519.8 | 2655 | 2.1148 |
+| fast_wcs | 00 | 2497 | 2681.2 | 3.1237 |
+| fast_wcs | 01 | 2455.7 | 2630.5 | 1.1733 |
+| fast_wcs | 10 | 2414.7 | 2580.6 | -0.74698 |
+| fast_wcs | 11 | 2377.3 | 2535.3 | -2.4895 |
+| slow_bcs | 00 | 2664.2 | 2801.2 | -2.4712 |
+| slow_bcs | 01 | 2624.9 | 2756.7 | -0.95687 |
+| slow_bcs | 10 | 2585.5 | 2712.5 | 0.55708 |
+| slow_bcs | 11 | 2549.5 | 2672.3 | 1.9426 |
 
 | Crossing | Corner's code | Serving code | Its margin, % |
 |---|---|---|---|
-| slow_cold | 00 | none (best 01) | 1.59 |
-| fast_hot_low | 10 | 11 | 2.13 |
-| fast_wcs | 10 | 00 | 3.38 |
-| slow_bcs | 00 | none (best 11) | 1.97 |
+| slow_cold | 00 | none (best 01) | 1.71 |
+| fast_hot_low | 10 | 11 | 2.11 |
+| fast_wcs | 10 | 00 | 3.12 |
+| slow_bcs | 00 | none (best 11) | 1.94 |

@@ -197,3 +197,7 @@ The Metal3 and Metal4 plate that joins the two varactor rows across the axis is 
 ## Redrawn core: TopVia2 space
 
 The cut arrays were centred from an off-grid origin and each cut snapped on its own, so neighbouring TopVia2 cuts at a 1.96 um pitch could land 1.055 um apart against the 1.06 um rule. The array's origin is snapped first now.
+
+## Lock at tt on the redrawn core
+
+On the redrawn core the loop at tt enters and stays within 0.1% at 101.2 ns against 87.0 ns on the first drawn core, past the 90 ns design target of the architecture's section "Benches and the CPU budget" (the row is 200 ns and is met; slow and fast read 78.4 and 63.1 ns). The settled control voltage moved from 0.368 to 0.379 V. The cause has not been analysed yet, and the loop run stays at 250 ns.
