@@ -50,7 +50,7 @@ The script prints each tank branch's cuts, squares and series resistance from th
 
 The gate paths are printed too, without the 1 ohm rule, since they carry only the gates' charge: the NMOS pair's gates 1.10 ohm of wiring and 0.83 ohm of poly contacts (Q 564 with their 56 fF), the PMOS gates' coupling path 0.70 and 0.31 ohm (Q 404 with 150 fF). The tank Q that the branches leave with the inductor's Q of 10 is 9.43, most of the loss being the varactor fingers' own gate poly and contacts. The straps carry 1.36 mA/um at the largest circulating current of 19 mA rms, against the kit's 16 mA/um for TopMetal2 at 105 C.
 
-`signoff run signoff/vco_core.toml` on the work tree at commit "VCO core redrawn about a mirror axis" ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 765 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 2 pF.
+`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS on the work tree at commit "VCO core redrawn about a mirror axis" and again in the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 765 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 2 pF.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -64,26 +64,28 @@ The band moved up by about 0.3% with the redraw, well inside the window, so the 
 
 ### Whole loop
 
-The table gives the figures of the clean-clone `.ci/run` at commit "Tank noise back at 5 ps samples" on a clean clone with an empty HOME (2026-12-24), in which `signoff run signoff/meteor_lock.toml` ran every bench with the merged extracted VCO core and the other blocks as schematics. It ended in SIGNOFF OPEN: every failure is on the pending list. Rows that are not met stand on the pending list with their reasons.
+The table gives the figures of the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core" on a clean clone with an empty HOME (2026-12-24), in which `signoff run signoff/meteor_lock.toml` ran every bench with the merged extracted netlist of the redrawn VCO core and the other blocks as schematics. It ended in SIGNOFF OPEN with 11 of 21 rows met: every failure is on the pending list, with its reason. The column "first drawn core" gives the same run's figures at commit "Tank noise back at 5 ps samples", before the redraw (tt, slow, fast).
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| locks_typical, locks | 1 | 1 | 1 | 1 | met |
-| locked_frequency | 2598.7 to 2601.3 MHz | 2600.071 | 2600.045 | 2599.997 | met |
-| lock_time | 200 ns max | 87.0 | 73.3 | 62.7 | met |
-| vctrl_ripple | 3 mV max | 1.72 | 2.62 | 1.91 | met |
-| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.44, 2.79, 2.39, 2.19, 2.61 | | | met |
-| supply_pushing | 0.2% max | 0.204 | 0.240 | 0.155 | open |
-| power (tt only) | 8 mW max | 5.72 | | | met |
-| replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met |
-| bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met |
-| vco_startup | 30 ns max | 12.7 | 22.3 | 9.9 | met |
-| divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met |
-| phase_margin, phase_noise, model_agreement | | | | | model not built |
+| Row | Limit | tt | slow | fast | Status | First drawn core |
+|---|---|---|---|---|---|---|
+| locks_typical, locks | 1 | 1 | 1 | 1 | met | 1, 1, 1 |
+| locked_frequency | 2598.7 to 2601.3 MHz | 2600.090 | 2600.047 | 2599.998 | met | 2600.071, 2600.045, 2599.997 |
+| lock_time | 200 ns max | 101.2 | 78.4 | 63.1 | met | 87.0, 73.3, 62.7 |
+| vctrl_ripple | 3 mV max | 1.70 | 2.63 | 1.81 | met | 1.72, 2.62, 1.91 |
+| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.47, 1.98, 2.98, 2.13, 2.77 | | | met | 1.44, 2.79, 2.39, 2.19, 2.61 |
+| supply_pushing | 0.2% max | 0.209 | 0.250 | 0.157 | open | 0.204, 0.240, 0.155 |
+| power (tt only) | 8 mW max | 5.73 | | | met | 5.72 |
+| replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met | 65.4, 68.0, 65.8 |
+| bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met | 8.9, 11.2, 5.8 |
+| vco_startup | 30 ns max | 12.5 | 22.0 | 9.8 | met | 12.7, 22.3, 9.9 |
+| divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met | 1.8, 3.1, 1.0 |
+| phase_margin, phase_noise, model_agreement | | | | | model not built | |
+
+The mismatch samples lock in 73.3 to 85.4 ns. Sample 3 reads 2.98 mV of ripple, 0.02 mV under the row, against 2.39 mV before the redraw.
 
 The loop filter is now 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), against 38 to 40 deg for the first filter (1 kohm, 25 pF, 0.3 pF). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. Hold now falls 30.3, 39.1 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.466 V, and the loop settles at 0.368, 0.329 and 0.377 V. The mismatch samples lock in 49.5 to 93.8 ns. With the first filter the same run read lock times of 135.6, 172.6 and 118.2 ns, ripple of 7.5, 12.8 and 7.2 mV and supply pushing of 0.188, 0.228 and 0.141% (clean-clone run at commit "Shunt option for the extracted core's operating point at slow").
 
-The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz in the loop calculation). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run, and the start-up and replica amplifier figures in the table are from it too. The supply square now starts at 170 ns, and the supply row reads 0.204, 0.240 and 0.155% (0.206, 0.246 and 0.155% with Magic's netlist and the square at 200 ns).
+The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz in the loop calculation). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run, and the start-up and replica amplifier figures in the table are from it too. The supply square now starts at 170 ns. The supply row read 0.204, 0.240 and 0.155% on the first drawn core (0.206, 0.246 and 0.155% with Magic's netlist and the square at 200 ns) and reads 0.209, 0.250 and 0.157% on the redrawn one.
 
 On the redrawn core, the loop bench at each corner (`signoff sim signoff/meteor_lock.toml loop --corner C --samples 0` on the work tree at commit "VCO core redrawn about a mirror axis", merged extracted core, three runs at once beside the crossing runs) read:
 
@@ -108,7 +110,7 @@ A supply step moves the delay of the feedback path (div_buf, div2) far more than
 | the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
 | tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
 
-The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.204, 0.240 and 0.155% with the present one (the sign-off run above).
+The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and 0.209, 0.250 and 0.157% with the present one on the redrawn core (the sign-off run above).
 
 ### Crossing runs
 
@@ -174,7 +176,7 @@ CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `
 | div_start | 0.2 | 0.2 |
 | cp_stability | 0.05 | 0.04 |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 60.3 minutes of wall time on 8 cores at commit "Tank noise back at 5 ps samples", against the 30-minute aim and the 45 minutes that the plan holds, and it passed (pytest 133 passed, meteor_lock SIGNOFF OPEN, vco_core SIGNOFF PASS). The crossing runs shared the cores with it for its last 30 minutes. Its eleven whole-IP runs took 318 CPU-minutes by ngspice's own count, 27.7 to 31.1 for each 250 ns loop run and 28.6 to 29.0 for each 260 ns supply run, against 96 minutes and 551 CPU-minutes for the whole CI with Magic's netlist. The eight runs of the first wave took 28 minutes together, and the three remaining mismatch samples another 28. The 30-minute aim is missed because the loop must run 250 ns for the ripple rows, and the room for the three agreement runs and the fractional run is not there yet.
+The whole `.ci/run` on a clean clone with an empty HOME took 55.4 minutes of wall time on 8 cores at commit "Crossing runs on the redrawn core", with nothing else running beside it, against the 30-minute aim and the 45 minutes that the plan holds, and it passed (pytest 139 passed, meteor_lock SIGNOFF OPEN, vco_core SIGNOFF PASS). Its eleven whole-IP runs took 302 CPU-minutes by ngspice's own count: 25.9, 26.2 and 28.5 for the 250 ns loop runs at tt, slow and fast, 25.9 to 28.2 for each mismatch sample, and 28.5 to 29.1 for each 260 ns supply run. The merged netlist of the first drawn core took 318 CPU-minutes at commit "Tank noise back at 5 ps samples" (60.3 minutes, the crossing runs sharing the cores for its last 30 minutes), and Magic's netlist 551 CPU-minutes (96 minutes). The eleven runs go in two waves on 8 cores, each of about 28 minutes. The 30-minute aim and the 45-minute budget are missed because the loop must run 250 ns for the ripple rows and the tank noise source sets a step of about 1.1 ps, and the room for the three agreement runs and the fractional run is not there yet.
 
 The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
 
