@@ -264,7 +264,7 @@ def ring_half(height, pmos, bar=BAR):
     return height / 2 + BAR_GAP + bar + RING_GAP + RING + (WELL if pmos else 0)
 
 
-def bands(lay, row, order, reach=None):
+def bands(lay, row, order):
     """In-row Metal2 buses, one band a net in the order given from the bottom; returns their boxes."""
     height = row.y1 - row.y0
     count = len(order)
@@ -277,10 +277,7 @@ def bands(lay, row, order, reach=None):
         xs = [cx for cx, d in zip(row.centres, row.diffs) if d == net]
         for cx in xs:
             lay.via(VIA1, cx - 0.145, ya, cx + 0.145, yb)
-        x_a, x_b = xs[0] - 0.2, xs[-1] + 0.2
-        if reach and net in reach:
-            x_a, x_b = min(x_a, reach[net][0]), max(x_b, reach[net][1])
-        boxes[net] = lay.rect(METAL2, x_a, ya, x_b, yb, net)
+        boxes[net] = lay.rect(METAL2, xs[0] - 0.2, ya, xs[-1] + 0.2, yb, net)
     return boxes
 
 
@@ -327,10 +324,9 @@ def split_stacks(lay, row, up, down, ring_nets=(), reach=REACH, gates=False, pla
     return plates, counts
 
 
-def record_stack(lay, branch, row, net, counts, plate, contacts=True):
+def record_stack(lay, branch, row, net, counts):
     """A row's tank stack into a branch: contacts, Via1 to Via4, and the Metal2 stripes' length."""
-    if contacts:
-        lay.add_cuts(branch, "cont", row.contacts[net])
+    lay.add_cuts(branch, "cont", row.contacts[net])
     for layer in VIAS:
         lay.add_cuts(branch, layer, counts[layer])
     stripes = sum(1 for d in row.diffs if d == net)
@@ -338,19 +334,9 @@ def record_stack(lay, branch, row, net, counts, plate, contacts=True):
     lay.add_metal(branch, METAL2, ((row.y1 - row.y0 - row.plate_in) / M2W) / stripes, "Metal2 stripes")
 
 
-def cross(lay, row, strap_box, target_box, net):
-    """A gate strap's end on Metal2 straight up or down into a plate of its net, with Via2 there."""
-    xa, ya, xb, yb = strap_box
-    ta = target_box
-    y_lo, y_hi = min(ya, ta[1] + 0.05), max(yb, ta[3] - 0.05)
-    lay.rect(METAL2, xa, y_lo, xb, y_hi, net)
-    lo, hi = max(y_lo, ta[1]), min(y_hi, ta[3])
-    return lay.via(VIA2, xa, lo, xb, hi)
-
-
 # MIM capacitors
 # MIM is the top plate (first terminal), joined by Vmim to TopMetal1; Metal5 is the bottom plate.
-def capacitor(lay, x0, y0, side, top_net, bottom_net, bottom_extra=None):
+def capacitor(lay, x0, y0, side, top_net, bottom_net):
     lay.rect(MIM, x0, y0, x0 + side, y0 + side)
     plate = (x0 - 0.6, y0 - 0.6, x0 + side + 0.6, y0 + side + 0.6)
     lay.rect(METAL5, *plate, bottom_net)
@@ -362,11 +348,9 @@ def capacitor(lay, x0, y0, side, top_net, bottom_net, bottom_extra=None):
 
 def build():
     lay = Layout()
-    tank = {}
 
     # ---- rows on the axis -------------------------------------------------------------
     x = 0.0
-    rows = {}
 
     # tail mirror: two rows mirrored about the axis, the diode's fingers in the middle of each,
     # sharing one vdd ring side on the axis
@@ -382,7 +366,6 @@ def build():
     half = ring_half(tail_height, True) - WELL
     # rows centred at +/- yt share the ring side between them: yt = half - RING / 2
     yt = snap(half - RING / 2)
-    xoff_x = x
     # en pull-up of the tail gate, a small row left of the mirror in its own vdd ring
     off_seq = ["ib_tail", "en", "vdd"]
     off = strip(lay, x + 1.0 + RING_GAP + RING + WELL + 0.25 + 0.13, 0.0, 1.0, 0.13, off_seq, "en", pmos=True,
@@ -395,7 +378,6 @@ def build():
                   sides={"ib_tail": "left"})
     up_bands = bands(lay, upper, ["vdd", "tail", "ib_tail"])
     lo_bands = bands(lay, lower, ["ib_tail", "tail", "vdd"])
-    rows["tail"] = (upper, lower)
     # vdd buses into the ring's right side; ib_tail buses and both gate straps on one vertical
     for b in (up_bands, lo_bands):
         vb = b["vdd"]
@@ -437,7 +419,6 @@ def build():
     pmos = strip(lay, px0, 0.0, WF, 0.13, pseq, "gp_n", pmos=True, ring_net="tail", bar=0.8,
                  sides={"gp_n": "right", "gp_p": "right"}, reach=4.0)
     p_plates, p_counts = split_stacks(lay, pmos, "out_p", "out_n", ring_nets=("tail",))
-    rows["pmos"] = pmos
     # tail buses of the mirror into the pair's ring
     for tb in tail_bands:
         lay.rect(METAL2, tb[0], tb[1], pmos.ring["left"][2], tb[3], "tail")
@@ -471,7 +452,6 @@ def build():
     # cross-coupling: the out_p gates' bar lies above the row, where the out_p stripes rise over it
     nmos = strip(lay, nx0, 0.0, WF, 0.13, nseq, "out_p", bar=0.8, sides={"out_n": "none", "out_p": "none"})
     n_plates, n_counts = split_stacks(lay, nmos, "out_p", "out_n", ring_nets=("vss",), gates=True)
-    rows["nmos"] = nmos
 
     # start clamps
     x = nmos.outer[2] + 2.0
@@ -482,7 +462,6 @@ def build():
         box = clamp.straps[net]
         lay.rect(METAL2, *box, net)
         lay.label(net, METAL2, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, 0.12)
-    c3 = (pull.outer[0], clamp.outer[2])
 
     # PMOS gate straps up to the coupling capacitors
     gp_routes = {}
@@ -545,7 +524,6 @@ def build():
             plate = plates[bottom]
             lay.label(bottom, METAL5, (plate[0] + plate[2]) / 2, sign * (y_cap - 1.0), 0.3)
         band_rows[name] = (sw, counts, p_net, n_net)
-        rows[name] = sw
         x = x + column + 2.5
     right_edge = x
 
@@ -594,10 +572,9 @@ def build():
     lay.rect(METAL5, groups[0][0] - 0.3, -1.0, groups[-1][-1] + 0.3, 1.0, "vvar")
     lay.label("vvar", METAL3, (groups[0][0] + groups[0][-1]) / 2, 0.0, 0.4)
     # the varactor rings sit on the vss rails: rails are their inner ring sides, run along the axis
-    rails = {}
     for sign in (1, -1):
         ry = rail if sign > 0 else (-rail[1], -rail[0])
-        rails[sign] = lay.rect(METAL1, c1[0], ry[0], right_edge, ry[1], "vss")
+        lay.rect(METAL1, c1[0], ry[0], right_edge, ry[1], "vss")
     lay.label("vss", METAL1, right_edge - 1.0, (rail[0] + rail[1]) / 2, 0.3)
 
     # NMOS rings to the rails by Metal1 stubs at their left sides
@@ -680,12 +657,11 @@ def build():
         return count
 
     # ---- branch figures ------------------------------------------------------------------
-    w = 2 * math.pi * 2.6e9
-    for side_name, net in (("p", "out_p"), ("n", "out_n")):
+    for net in ("out_p", "out_n"):
         # pairs: NMOS and PMOS drains, with the clamps' in parallel left out (off at lock)
         for label, row, counts in (("NMOS pair", nmos, n_counts[net]), ("PMOS pair", pmos, p_counts[net])):
             branch = f"{label} drain, {net}"
-            record_stack(lay, branch, row, net, counts, None)
+            record_stack(lay, branch, row, net, counts)
             lay.add_cuts(branch, TOPVIA1, pads[net][1])
             tv2(branch, pads[net][0], net)
         branch = f"NMOS pair gate, {net}"
@@ -708,7 +684,7 @@ def build():
             tv2(branch, top, net)
             lay.add_cuts(branch, VMIM, vm)
             lay.add_metal(branch, METAL5, 1 / 3, "Metal5 plate")
-            record_stack(lay, branch, sw, bottom, counts[bottom], None)
+            record_stack(lay, branch, sw, bottom, counts[bottom])
             lay.add_metal(branch, METAL3, (y_cap - WF / 2) / (sw.x_end - sw.x0 + 2.4) / 3, "Metal3 to Metal5 plates")
         # varactor path: strap, coupling capacitor, its plate, the gate strap, poly contacts, then the
         # source and drain side to the other row through the vvar plate (half of it)
@@ -741,20 +717,12 @@ def build():
         route = gp_routes[gp]
         lay.add_metal(branch, METAL2, (route[3] - route[1]) / (route[2] - route[0]), "Metal2 route")
 
-    info = {"straps": straps, "strap_width": 14.0, "tank": tank}
+    info = {"straps": straps, "strap_width": 14.0}
     return lay, info
 
 
-def lay_count_via1(box):
-    """Via1 cuts that strip() put at a strap's end (the same rule as Layout.via)."""
-    size, space, margin = 0.19, 0.29, 0.05
-    nx = math.floor((box[2] - box[0] - 2 * margin + space) / (size + space) + 1e-9)
-    ny = math.floor((box[3] - box[1] - 2 * margin + space) / (size + space) + 1e-9)
-    return max(0, nx) * max(0, ny)
-
-
 # the gates' paths carry only the gates' charge and are printed with their Q, not held to 1 ohm
-GATE_C = {"NMOS pair gate": WN * 0.13 * 1e-12 * 1.2e-2 * 1.0, "PMOS gate coupling": WP * 0.13 * 1e-12 * 1.2e-2}
+GATE_C = {"NMOS pair gate": WN * 0.13 * 1e-12 * 1.2e-2, "PMOS gate coupling": WP * 0.13 * 1e-12 * 1.2e-2}
 GATE_PATHS = set(GATE_C)
 
 # the branch's own capacitance, for its Q (F); pairs and gates carry no tank capacitor

@@ -201,3 +201,9 @@ The cut arrays were centred from an off-grid origin and each cut snapped on its 
 ## Lock at tt on the redrawn core
 
 On the redrawn core the loop at tt enters and stays within 0.1% at 101.2 ns against 87.0 ns on the first drawn core, past the 90 ns design target of the architecture's section "Benches and the CPU budget" (the row is 200 ns and is met; slow and fast read 78.4 and 63.1 ns). The settled control voltage moved from 0.368 to 0.379 V. The cause has not been analysed yet, and the loop run stays at 250 ns.
+
+## Redrawn core: first DRC round and the first gate paths
+
+The first run of the redrawn core through the kit's KLayout deck (`signoff run signoff/vco_core.toml --only drc`) found ten rules broken. The enable pull-up's ring had been laid over the mirror's ring side, so their contacts merged into contact bars (CntB rules); the rings are now 1 um apart and joined by a Metal1 bar. The NMOS pair's gate bars ended short of the outer stripes, whose Via1 then had no Metal1 around it (V1.c1); the bars now run the row's full length. The varactor gate straps kept a stub Via1 at the strap's end with no Metal2 over it (M2.c1); those rows now take no strap end. TopVia1 cuts sat 0.05 um inside the TopMetal1 pad's edge against 0.42 (TV1.d), and the varactor node's Metal3 and Metal4 plate and the TopMetal2 straps were wider than 30 um, which needs slits (Slt.c); the cuts now keep the pad's enclosure, the plate is in strips and the straps are under 30 um. In the first cut, too, the layout script drew no diffusion contacts at all, because its cut arrays gave none in a box narrower than one cut and its margins; a narrow box now takes one centred cut, as the first drawn core's script did.
+
+The first gate paths ended each gate bar's Metal1 strap on one Via1 cut, 9 ohm, so the NMOS pair's gates read 10 ohm and the PMOS gates' coupling path 10.3 ohm. The NMOS pair's bars now lie under the stripes of their own net, which take a Via1 column at each crossing (1.1 ohm), and the PMOS pair's straps run 4 um past the row with 16 Via1 cuts (0.70 ohm). The gate paths carry only the gates' charge and are printed with their Q, not held to 1 ohm.
