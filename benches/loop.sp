@@ -20,11 +20,15 @@ meteor_lock loop: whole IP from en rising with vctrl at ground
 vdd_ip vdd 0 {vdd}
 .include lib/loop_rig.sp
 
-.option method=gear reltol=1e-4
+* Trapezoidal integration with the step capped at 2 ps. With the 20 ps noise samples and no
+* tighter cap, gear ran the tank about 0.1% slow and doubled the slow corner's lock time, and
+* trap read supply pushing 8% high; trap at 2 ps reads as runs capped at 0.5 and 1 ps
+* (doc/failures.md).
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
-tran 5p 250n 0 5p
+tran 5p 250n 0 2p
 write loop.raw v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)
 let points = length(time)
 echo "tran_points = $&points"

@@ -184,7 +184,18 @@ The loop bench was cut to 160 ns, on the plan's reading that every corner settle
 
 ## Tank noise sampled every 20 ps
 
-The tank noise source draws a new sample every 5 ps, and each sample is a breakpoint, so it sets the whole-IP run's step (1.1 ps on average). With samples every 20 ps at the same noise density a 40 ns loop run took 136 CPU-seconds in place of 278, but in whole 250 ns runs the average step grew to 2.6 ps and the settled vctrl moved by 4.3, 18 and 3.5 mV at tt, slow and fast. At slow the loop then hunted by some 50 mV until 150 ns and read a lock time of 147 ns in place of 73 ns, 3.02 mV of ripple, and a frequency 0.011% off before the supply edge. A new noise draw cannot move a settled loop by 18 mV, so we take the shift as the integration error of the coarser step, and the noise stays at 5 ps. The figures of the sign-off rest on the 5 ps source, and their own step convergence has not been checked.
+The tank noise source draws a new sample every 5 ps, and each sample is a breakpoint, so it sets the whole-IP run's step (1.1 ps on average). With samples every 20 ps at the same noise density a 40 ns loop run took 136 CPU-seconds in place of 278, but in whole 250 ns runs the average step grew to 2.6 ps and the settled vctrl moved by 4.3, 18 and 3.5 mV at tt, slow and fast. At slow the loop then hunted by some 50 mV until 150 ns and read a lock time of 147 ns in place of 73 ns, 3.02 mV of ripple, and a frequency 0.011% off before the supply edge. The noise stayed at 5 ps then, and the shift was taken to be the coarser step's integration error without a run that showed it.
+
+On the redrawn core the loop deck of the sign-off was run again by ngspice in scratch copies, with only the noise interval, the seed, the integration method and the step cap changed (the loop 250 ns, the supply bench 260 ns):
+
+- The noise draw does not decide the run. A second seed moved the lock time by 0.2 ns at tt and slow with 5 ps samples (101.04 and 78.46 ns against 101.15 and 78.45) and by 0.07 ns at slow with 20 ps samples (153.07 against 153.14).
+- The step does. With 20 ps samples and gear, slow read 153.1 ns, 3.04 mV of ripple and a settled vctrl of 0.355 V, against 78.4 ns, 2.63 mV and 0.336 V with 5 ps samples. The same 20 ps samples with the step capped at 1 ps (280,924 points) read 78.8 ns, 2.62 mV and 0.337 V, back on the 5 ps run.
+- The cause is gear's phase error on the tank. Gear (second-order backward differentiation) runs a 2.6 GHz oscillation 0.011% slow at a 1.1 ps step, 0.06% at 2.6 ps and 0.14% at 4 ps, so with the longer steps the tank ran some 0.1% slow through the 30 to 40 ns of start-up. Over some 100 tank periods that is tens of picoseconds of phase at the detector's release. At slow the two runs part at the release, which two more runs of the same decks with ref, fb, up and dn saved show. With 5 ps samples the divider's second fb edge came at 40.079 ns, hold fell at 40.593 ns, 72 ps before a ref edge that the detector took, and it pumped up against an fb edge 184 ps later: vctrl rose by 0.18 V. With 20 ps samples the divider began counting one tank period later, its second fb edge came at 40.492 ns, and hold fell 2 ps before the same ref edge, which the detector missed. It then pumped down on each fb edge, 171 ps ahead of its ref edge: vctrl fell by 0.1 V and the loop took the long way in. The settled vctrl sat 4.5 mV higher at tt too, for the same frequency.
+- The trapezoidal rule has about a quarter of gear's phase error at the same step. With 20 ps samples and method=trap (82,000 points, 3.0 ps on average) the loop read 100.7, 80.0 and 62.8 ns, 1.73, 2.65 and 1.86 mV and 0.382, 0.340 and 0.382 V at tt, slow and fast. But the supply bench with it read push_pct 0.226, 0.271 and 0.170% against 0.209, 0.250 and 0.157% with 5 ps samples and gear: the peak after the -50 mV edge was 8% higher, while the +25 mV edge read the same.
+- Capped runs give the reference. At tt the loop with 5 ps samples read 101.04 ns, 2600.0899 MHz, 1.75 mV and 0.3795 V with gear and a 0.5 ps cap (506,414 points, 56 CPU-minutes), and 101.08 ns, 2600.0877 MHz, 1.72 mV and 0.3796 V with trap and a 1 ps cap. The supply bench at tt with trap, 20 ps samples and a 1 ps cap read push_pct 0.2090%.
+- Trap with 20 ps samples and a 2 ps cap reads as the capped runs: the loop 101.02 ns, 2600.0844 MHz, 1.66 mV and 0.380 V at tt and 78.95 ns, 2.63 mV and 0.337 V at slow (138,292 points, about 14 CPU-minutes), the supply 0.2085% at tt and 0.2541% at slow (157,249 points, about 15.5 CPU-minutes). Gear with the same cap read the supply at 0.2096 and 0.2548% but the loop's settled vctrl at tt 2 mV off (0.3815 V).
+
+The loop and supply decks now run trap with 20 ps noise samples and a 2 ps cap. The other decks keep gear and take the same 20 ps source. The old sign-off figures with 5 ps samples and gear read within 0.11 ns, 0.0001%, 0.05 mV and 0.4 mV of the capped references at tt, so the figures before this change stand. The slow corner's release still decides which way its loop goes in (pending as release_race), and the detector, not the step, will have to make that robust. Before a figure rests on a coarser step, a run at the corner with a capped step must read the same.
 
 ## Redrawn core: tank wiring across the axis and on one side only
 
