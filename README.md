@@ -167,9 +167,10 @@ The tank noise now draws a sample every 20 ps at the same density (flat to 0.04 
 
 | Noise samples, method, step cap | Points (loop, tt) | CPU-minutes | lock_ns tt / slow | f_avg_mhz tt | vctrl_ripple_mv tt / slow | settled vctrl tt, V | push_pct tt / slow |
 |---|---|---|---|---|---|---|---|
-| 5 ps, gear, 0.5 ps (reference) | 506,414 | 56 | 101.04 / | 2600.0899 | 1.75 / | 0.3795 | |
-| 5 ps, trap, 1 ps (reference) | 268,464 | 32 | 101.08 / | 2600.0877 | 1.72 / | 0.3796 | |
-| 20 ps, trap, 1 ps (reference) | | 29 (supply) | | | | | 0.2090 / |
+| 5 ps, gear, 0.5 ps (reference, loop bench) | 506,414 | 56 | 101.04 / | 2600.0899 | 1.75 / | 0.3795 | |
+| 5 ps, trap, 1 ps (reference, loop bench) | 268,464 | 32 | 101.08 / | 2600.0877 | 1.72 / | 0.3796 | |
+| 5 ps, gear, 0.5 ps (reference, supply bench) | 552,654 (supply) | 56 | | | | | 0.2089 / |
+| 20 ps, trap, 1 ps (reference, supply bench) | 296,268 (supply) | 29 | | | | | 0.2090 / |
 | 5 ps, gear, 5 ps (the sign-off until now) | 228,572 | 25 | 101.15 / 78.45 | 2600.0902 | 1.70 / 2.63 | 0.3791 | 0.2087 / 0.2504 |
 | 20 ps, gear, 5 ps | 97,210 | 10.5 | 100.27 / 153.14 | 2600.0929 | 1.70 / 3.04 | 0.3836 | |
 | 20 ps, gear, 1 ps (slow) | 280,924 (slow) | 28 | / 78.79 | | / 2.62 | | |
@@ -177,7 +178,7 @@ The tank noise now draws a sample every 20 ps at the same density (flat to 0.04 
 | 20 ps, gear, 2 ps | 138,292 | 15.5 | 100.79 / 80.33 | 2600.0840 | 1.64 / 2.61 | 0.3815 | 0.2096 / 0.2548 |
 | 20 ps, trap, 2 ps (the sign-off now) | 138,292 | 14 | 101.02 / 78.95 | 2600.0844 | 1.66 / 2.63 | 0.3802 | 0.2085 / 0.2541 |
 
-A second noise seed moved the lock time by under 0.2 ns, so the draw does not decide these runs; the step does. Trap with the 2 ps cap reads within 0.06 ns, 0.0002%, 0.1 mV and 0.7 mV of the two loop references at tt and reads push_pct 0.2085% against the supply reference's 0.2090%, where trap without the cap read the pushing peak 8% high. `doc/failures.md` has the runs and the release at slow.
+A second noise seed moved the lock time by under 0.2 ns, so the draw does not decide these runs; the step does. Trap with the 2 ps cap reads within 0.06 ns, 0.0002%, 0.1 mV and 0.7 mV of the two loop references at tt and reads push_pct 0.2085% against the supply references' 0.2089 and 0.2090%, where trap without the cap read the pushing peak 8% high. `doc/failures.md` has the runs and the release at slow.
 
 The loop bench runs 250 ns with a 5 ps maximum step and saves only the measured nodes. A 160 ns run was tried and missed the ripple rows at every corner (3.6 mV at tt, 6.4 mV at slow and up to 9.2 mV on the samples), because the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz, which the slow corner first does over the 40 ns that end at 160 ns. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there.
 
