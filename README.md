@@ -64,24 +64,24 @@ The band moved up by about 0.3% with the redraw, well inside the window, so the 
 
 ### Whole loop
 
-The table gives the figures of the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core" on a clean clone with an empty HOME (2026-12-24), in which `signoff run signoff/meteor_lock.toml` ran every bench with the merged extracted netlist of the redrawn VCO core and the other blocks as schematics. It ended in SIGNOFF OPEN with 11 of 21 rows met: every failure is on the pending list, with its reason. The column "first drawn core" gives the same run's figures at commit "Tank noise back at 5 ps samples", before the redraw (tt, slow, fast).
+The table gives the figures of the clean-clone `.ci/run` at commit "Loop bench carried to 300 ns" on a clean clone with an empty HOME (2026-12-25), in which `signoff run signoff/meteor_lock.toml` ran every bench with the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, the loop and supply benches with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. It ended in SIGNOFF OPEN with 11 of 21 rows met: every failure is on the pending list, with its reason. The column "5 ps noise, gear" gives the clean-clone run at commit "Crossing runs on the redrawn core" (the same core, 250 ns loop), and the column "first drawn core" the one at commit "Tank noise back at 5 ps samples", before the redraw (tt, slow, fast).
 
-| Row | Limit | tt | slow | fast | Status | First drawn core |
-|---|---|---|---|---|---|---|
-| locks_typical, locks | 1 | 1 | 1 | 1 | met | 1, 1, 1 |
-| locked_frequency | 2598.7 to 2601.3 MHz | 2600.090 | 2600.047 | 2599.998 | met | 2600.071, 2600.045, 2599.997 |
-| lock_time | 200 ns max | 101.2 | 78.4 | 63.1 | met | 87.0, 73.3, 62.7 |
-| vctrl_ripple | 3 mV max | 1.70 | 2.63 | 1.81 | met | 1.72, 2.62, 1.91 |
-| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.47, 1.98, 2.98, 2.13, 2.77 | | | met | 1.44, 2.79, 2.39, 2.19, 2.61 |
-| supply_pushing | 0.2% max | 0.209 | 0.250 | 0.157 | open | 0.204, 0.240, 0.155 |
-| power (tt only) | 8 mW max | 5.73 | | | met | 5.72 |
-| replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met | 65.4, 68.0, 65.8 |
-| bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met | 8.9, 11.2, 5.8 |
-| vco_startup | 30 ns max | 12.5 | 22.0 | 9.8 | met | 12.7, 22.3, 9.9 |
-| divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met | 1.8, 3.1, 1.0 |
-| phase_margin, phase_noise, model_agreement | | | | | model not built | |
+| Row | Limit | tt | slow | fast | Status | 5 ps noise, gear | First drawn core |
+|---|---|---|---|---|---|---|---|
+| locks_typical, locks | 1 | 1 | 1 | 1 | met | 1, 1, 1 | 1, 1, 1 |
+| locked_frequency | 2598.7 to 2601.3 MHz | 2600.046 | 2600.033 | 2600.002 | met | 2600.090, 2600.047, 2599.998 | 2600.071, 2600.045, 2599.997 |
+| lock_time | 200 ns max | 101.0 | 78.9 | 63.0 | met | 101.2, 78.4, 63.1 | 87.0, 73.3, 62.7 |
+| vctrl_ripple | 3 mV max | 1.76 | 2.68 | 1.71 | met | 1.70, 2.63, 1.81 | 1.72, 2.62, 1.91 |
+| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.41, 1.94, 2.78, 2.16, 2.63 | | | met | 1.47, 1.98, 2.98, 2.13, 2.77 | 1.44, 2.79, 2.39, 2.19, 2.61 |
+| supply_pushing | 0.2% max | 0.209 | 0.254 | 0.156 | open | 0.209, 0.250, 0.157 | 0.204, 0.240, 0.155 |
+| power (tt only) | 8 mW max | 5.72 | | | met | 5.73 | 5.72 |
+| replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met | 65.4, 68.0, 65.8 | 65.4, 68.0, 65.8 |
+| bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met | 8.9, 11.2, 5.8 | 8.9, 11.2, 5.8 |
+| vco_startup | 30 ns max | 12.5 | 22.0 | 9.8 | met | 12.5, 22.0, 9.8 | 12.7, 22.3, 9.9 |
+| divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met | 1.8, 3.1, 1.0 | 1.8, 3.1, 1.0 |
+| phase_margin, phase_noise, model_agreement | | | | | model not built | | |
 
-The mismatch samples lock in 73.3 to 85.4 ns. Sample 3 reads 2.98 mV of ripple, 0.02 mV under the row, against 2.39 mV before the redraw.
+The mismatch samples lock in 73.1 to 85.3 ns. Sample 3 reads 2.78 mV of ripple over the 40 ns that end at 300 ns; it read 2.98 mV at 250 ns with 5 ps noise and gear, and 3.017 mV at 250 ns with the present step settings, while its loop was still settling (`doc/failures.md`).
 
 The loop filter is now 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), against 38 to 40 deg for the first filter (1 kohm, 25 pF, 0.3 pF). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. Hold now falls 30.3, 39.1 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.466 V, and the loop settles at 0.368, 0.329 and 0.377 V. The mismatch samples lock in 49.5 to 93.8 ns. With the first filter the same run read lock times of 135.6, 172.6 and 118.2 ns, ripple of 7.5, 12.8 and 7.2 mV and supply pushing of 0.188, 0.228 and 0.141% (clean-clone run at commit "Shunt option for the extracted core's operating point at slow").
 
@@ -180,7 +180,7 @@ The tank noise now draws a sample every 20 ps at the same density (flat to 0.04 
 
 A second noise seed moved the lock time by under 0.2 ns, so the draw does not decide these runs; the step does. Trap with the 2 ps cap reads within 0.06 ns, 0.0002%, 0.1 mV and 0.7 mV of the two loop references at tt and reads push_pct 0.2085% against the supply references' 0.2089 and 0.2090%, where trap without the cap read the pushing peak 8% high. `doc/failures.md` has the runs and the release at slow.
 
-The loop bench runs 250 ns with a 5 ps maximum step and saves only the measured nodes. A 160 ns run was tried and missed the ripple rows at every corner (3.6 mV at tt, 6.4 mV at slow and up to 9.2 mV on the samples), because the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz, which the slow corner first does over the 40 ns that end at 160 ns. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there.
+The loop bench runs 300 ns with a 2 ps maximum step and saves only the measured nodes. A 160 ns run was tried and missed the ripple rows at every corner (3.6 mV at tt, 6.4 mV at slow and up to 9.2 mV on the samples), because the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. A 250 ns run with the present step settings (clean-clone `.ci/run` at commit "README: the step settings tried", 30.6 minutes) read 3.017 mV on mismatch sample 3 against the 3 mV row, with the ripple of each reference cycle still falling from 2.84 to 2.64 mV over its last 40 ns; carried to 300 ns the same deck read 2.78 mV, so the run now ends at 300 ns (`doc/failures.md`). The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz, which the slow corner first does over the 40 ns that end at 160 ns. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there.
 
 CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `signoff sim` (several runs shared the cores, which adds up to about a fifth). Before is commit "Loop calculation names the first filter and the filter as drawn". After is the merged netlist on the work tree while the shorter lengths were tried (160 ns loop, square at 120 ns), and the 250 ns loop figure is `signoff sim signoff/meteor_lock.toml loop` at every corner and sample, eight runs at once:
 
@@ -193,7 +193,9 @@ CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `
 | div_start | 0.2 | 0.2 |
 | cp_stability | 0.05 | 0.04 |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 55.4 minutes of wall time on 8 cores at commit "Crossing runs on the redrawn core", with nothing else running beside it, against the 30-minute aim and the 45 minutes that the plan holds, and it passed (pytest 139 passed, meteor_lock SIGNOFF OPEN, vco_core SIGNOFF PASS). Its eleven whole-IP runs took 302 CPU-minutes by ngspice's own count: 25.9, 26.2 and 28.5 for the 250 ns loop runs at tt, slow and fast, 25.9 to 28.2 for each mismatch sample, and 28.5 to 29.1 for each 260 ns supply run. The merged netlist of the first drawn core took 318 CPU-minutes at commit "Tank noise back at 5 ps samples" (60.3 minutes, the crossing runs sharing the cores for its last 30 minutes), and Magic's netlist 551 CPU-minutes (96 minutes). The eleven runs go in two waves on 8 cores, each of about 28 minutes. The 30-minute aim and the 45-minute budget are missed because the loop must run 250 ns for the ripple rows and the tank noise source sets a step of about 1.1 ps, and the room for the three agreement runs and the fractional run is not there yet.
+In the clean-clone CI at commit "Loop bench carried to 300 ns" (trap, 2 ps step cap, 20 ps noise samples) the loop run at tt took 18.8 CPU-minutes for 300 ns and the supply run 17.9 for 260 ns by ngspice's own count; the short benches were not timed there.
+
+The whole `.ci/run` on a clean clone with an empty HOME took 37.3 minutes of wall time on 8 cores at commit "Loop bench carried to 300 ns", with nothing else running beside it, and it passed (pytest 139 passed, meteor_lock SIGNOFF OPEN with 11 of 21 rows met, vco_core SIGNOFF PASS). That is inside the 45 minutes that the plan holds and past the 30-minute aim. Its eleven whole-IP runs took 198 CPU-minutes by ngspice's own count: 18.8, 18.2 and 18.4 for the 300 ns loop runs at tt, slow and fast, 17.8 to 18.6 for each mismatch sample, and 17.9, 16.7 and 17.6 for the 260 ns supply runs. They go in two waves on 8 cores, of about 19 minutes each. The same clone at the commit before, with the loop at 250 ns, took 30.6 minutes and failed on mismatch sample 3 (3.017 mV). Before the step change, at commit "Crossing runs on the redrawn core", CI took 55.4 minutes and its eleven runs 302 CPU-minutes (25.9 to 29.1 each, 5 ps noise samples and gear); the merged netlist of the first drawn core took 318 CPU-minutes at commit "Tank noise back at 5 ps samples", and Magic's netlist 551 CPU-minutes (96 minutes). With the three agreement runs and the fractional run that come next, at about 18 CPU-minutes each, CI would hold 15 whole-IP runs, again in two waves, about 40 minutes by this count: the 45 minutes hold, with little room.
 
 The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
 
