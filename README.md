@@ -163,7 +163,7 @@ The loop bench at tt with each netlist of the same layout, with the deck cut to 
 
 The merge itself moves lock_ns by 0.01 ns, f_avg_mhz by 0.0001% and the ripple by 0.03 mV, against the spread netlist with every finger kept. Magic's netlist as written differs by 5.4 ns and 0.43 mV, and the difference is its as=0 fingers: the 107 varactor fingers that carry as=0 get junctions recomputed by the kit's model, about 0.25 pF more on the varactor node than the layout has. On vco_band the merged core reads 1.2 MHz above Magic's netlist at the window's ends. A looser reltol of 1e-3 gave 146,185 time points against 146,150, so the tolerance does not set the step and stays at 1e-4. The step was set by the tank noise source, whose new sample every 5 ps was a breakpoint (1.1 ps on average).
 
-The tank noise now draws a sample every 20 ps at the same density (flat to 0.04 dB at 2.6 GHz), and the loop and supply decks run trapezoidal integration with the step capped at 2 ps. With 20 ps samples and gear's own step choice (2.6 ps on average) the tank ran about 0.1% slow, which moved the divider's start at slow by one tank period, so that the detector's release missed a ref edge, and the lock time from 78 to 153 ns. The choice rests on these runs of the sign-off's decks as they stood at commit "Layout script: unused helpers" (the GDS of "VCO core redrawn about a mirror axis"), copied and run by ngspice with only the noise interval, the method and the step cap changed (merged extracted core; tt unless named; CPU-minutes by ngspice's count, with other runs sharing the cores):
+The tank noise now draws a sample every 20 ps at the same density (flat to 0.04 dB at 2.6 GHz), and the loop and supply decks run trapezoidal integration with the step capped at 2 ps. With 20 ps samples and gear's own step choice (2.6 ps on average) the tank ran about 0.1% slow, which moved the divider's start at slow by one tank period, so that the detector's release missed a ref edge, and the lock time from 78 to 153 ns. The choice rests on these runs of the sign-off's decks as they stood at commit "Layout script: unused helpers" (the GDS of "VCO core redrawn about a mirror axis"), copied and run by ngspice with only the noise interval, the method and the step cap changed (merged extracted core; 250 ns loop runs and 260 ns supply runs; tt unless named; CPU-minutes by ngspice's count, with other runs sharing the cores):
 
 | Noise samples, method, step cap | Points (loop, tt) | CPU-minutes | lock_ns tt / slow | f_avg_mhz tt | vctrl_ripple_mv tt / slow | settled vctrl tt, V | push_pct tt / slow |
 |---|---|---|---|---|---|---|---|
