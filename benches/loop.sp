@@ -20,13 +20,8 @@ meteor_lock loop: whole IP from en rising with vctrl at ground
 vdd_ip vdd 0 {vdd}
 .include lib/loop_rig.sp
 
-* Trapezoidal integration with the step capped at 2 ps. With the 20 ps noise samples and no
-* tighter cap, gear ran the tank about 0.1% slow and doubled the slow corner's lock time, and
-* trap read supply pushing 8% high; trap at 2 ps reads as runs capped at 0.5 and 1 ps
-* (doc/failures.md).
 * The run ends at 300 ns: on mismatch sample 3 the ripple of each reference cycle still falls
 * from 2.8 to 2.6 mV between 210 and 250 ns, so a 250 ns run reads the loop still settling.
-.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vctrl_test) v(vdd) i(vdd_ip) v(xdut.hold)

@@ -22,11 +22,6 @@ meteor_lock supply: whole IP locked, then a 50 mV 10 MHz square on VDD
 vdd_ip vdd 0 pwl(0 {vdd} 170n {vdd} 170.2n {vdd+0.025} 220n {vdd+0.025} 220.2n {vdd-0.025} 260n {vdd-0.025})
 .include lib/loop_rig.sp
 
-* Trapezoidal integration with the step capped at 2 ps. With the 20 ps noise samples and no
-* tighter cap, gear ran the tank about 0.1% slow and doubled the slow corner's lock time, and
-* trap read supply pushing 8% high; trap at 2 ps reads as runs capped at 0.5 and 1 ps
-* (doc/failures.md).
-.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(en) v(xdut.vctrl) v(vdd)

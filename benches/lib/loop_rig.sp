@@ -17,3 +17,10 @@ xtank_noise out_p out_n tank_noise
 xload_p out_p vdd_load 0 lo_load
 xload_n out_n vdd_load 0 lo_load
 cpad vctrl_test 0 1p
+
+* Trapezoidal integration, with the step capped at 2 ps on each deck's tran line. With the 20 ps
+* tank noise samples and no tighter cap, gear ran the tank about 0.1% slow and doubled the slow
+* corner's lock time, and trap read the supply pushing 8% high; trap at 2 ps reads as runs
+* capped at 0.5 and 1 ps (doc/failures.md). This line comes after the sign-off's options and
+* takes over their method.
+.option method=trap reltol=1e-4

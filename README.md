@@ -178,7 +178,7 @@ The tank noise now draws a sample every 20 ps at the same density (flat to 0.04 
 | 20 ps, gear, 2 ps | 138,292 | 15.5 | 100.79 / 80.33 | 2600.0840 | 1.64 / 2.61 | 0.3815 | 0.2096 / 0.2548 |
 | 20 ps, trap, 2 ps (the sign-off now) | 138,292 | 14 | 101.02 / 78.95 | 2600.0844 | 1.66 / 2.63 | 0.3802 | 0.2085 / 0.2541 |
 
-A second noise seed moved the lock time by under 0.2 ns, so the draw does not decide these runs; the step does. Trap with the 2 ps cap reads within 0.06 ns, 0.0002%, 0.1 mV and 0.7 mV of the two loop references at tt and reads push_pct 0.2085% against the supply references' 0.2089 and 0.2090%, where trap without the cap read the pushing peak 8% high. `doc/failures.md` has the runs and the release at slow.
+Two rows come from sign-off runs rather than scratch copies: "the sign-off until now" is the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core" (its points from the loop run at tt of the README's redrawn-core table), and the push_pct of "20 ps, trap, 5 ps" is `signoff run signoff/meteor_lock.toml` on the work tree after commit "Layout script: unused helpers" with that setting, whose loop figures equal the scratch runs'. A second noise seed moved the lock time by under 0.2 ns, so the draw does not decide these runs; the step does. Trap with the 2 ps cap reads within 0.06 ns, 0.0002%, 0.1 mV and 0.7 mV of the two loop references at tt and reads push_pct 0.2085% against the supply references' 0.2089 and 0.2090%, where trap without the cap read the pushing peak 8% high. `doc/failures.md` has the runs and the release at slow.
 
 The loop bench runs 300 ns with a 2 ps maximum step and saves only the measured nodes. A 160 ns run was tried and missed the ripple rows at every corner (3.6 mV at tt, 6.4 mV at slow and up to 9.2 mV on the samples), because the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. A 250 ns run with the present step settings (clean-clone `.ci/run` at commit "README: the step settings tried", 30.6 minutes) read 3.017 mV on mismatch sample 3 against the 3 mV row, with the ripple of each reference cycle still falling from 2.84 to 2.64 mV over its last 40 ns; carried to 300 ns the same deck read 2.78 mV, so the run now ends at 300 ns (`doc/failures.md`). The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz, which the slow corner first does over the 40 ns that end at 160 ns. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there.
 
