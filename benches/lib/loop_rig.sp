@@ -4,7 +4,10 @@
 vdd_load vdd_load 0 {vdd}
 
 * reference, 1.3 GHz through 50 ohm with 50 ps edges
-vref ref_src 0 pulse(0 {vdd} 0.2n 50p 50p 334.6p 769.23p)
+* Its start sets the phase of ref against en, which a chip does not control. At the default
+* 200 ps the middle of a ref edge comes 31 ps before en's 50% point, modulo the period.
+.param ref_delay_ps=200
+vref ref_src 0 pulse(0 {vdd} {ref_delay_ps*1e-12} 50p 50p 334.6p 769.23p)
 rref ref_src ref 50
 
 * enable at 1 ns, static band pins
