@@ -247,3 +247,8 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
      - blocks supply pushing at slow
      - Open. A stack budget at 1.055 V and -40 C first, then about 0.1 V won or the frequency's sensitivity to the tail current lowered. The tail-gate filter capacitor goes to vdd.
      - the VCO block bench's pushing at slow; ``supply`` at every corner (pending)
+   * - D7
+     - At slow edges within 550 ps of a pair were lost, and the loop held 190 mV of ripple at half the ref phases.
+     - blocks ripple at slow
+     - Flip-flops arm through a reset; rst is nor(bu, bd).
+     - ``loop`` at slow, ref at 100, 350, 600 ps

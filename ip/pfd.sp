@@ -18,11 +18,17 @@ xmbf2p fbi fbm vdd vdd sg13_lv_pmos w=6u l=0.13u ; same as the reference side
 xmbf2n fbi fbm vss vss sg13_lv_nmos w=3u l=0.13u
 
 * up flip-flop, D tied high
-* au arms while ref is low and rst is low, bu falls on the rising edge, rst_b pulls
-* bu straight back up, so the reset loop is three gates long (qu, rst_b, bu)
-xmua1 aum rst vdd vdd sg13_lv_pmos w=6u l=0.13u
+* bu falls on the rising edge, and rst_b pulls bu straight back up, so the reset loop is three
+* gates long (qu, rst_b, bu). au arms whenever refi is low, during a reset too, and rst
+* clears it only while refi is still high. The later input of a pair then cannot set its
+* flip-flop again when rst_b releases, while the earlier one, low again by then, stays armed
+* and takes its next edge as soon as rst_b is back. Cleared on every reset, au lost the slow
+* corner any edge that came less than about 550 ps after the later edge of a pair.
+xmua1 aum hold vdd vdd sg13_lv_pmos w=6u l=0.13u ; no arming during the start hold
 xmua2 au refi aum vdd sg13_lv_pmos w=6u l=0.13u
-xmua3 au rst vss vss sg13_lv_nmos w=2u l=0.13u
+xmua3 au rst aux vss sg13_lv_nmos w=2u l=0.13u
+xmua4 aux refi vss vss sg13_lv_nmos w=2u l=0.13u
+xmua5 au hold vss vss sg13_lv_nmos w=0.5u l=0.13u ; keeps au low, so bu stays high
 xmub1 bu au vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmub2 bu rst_b vdd vdd sg13_lv_pmos w=5u l=0.13u
 xmub3 bu refi bum1 vss sg13_lv_nmos w=4u l=0.13u
@@ -33,9 +39,11 @@ xmuqp qu bu vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmuqn qu bu vss vss sg13_lv_nmos w=3u l=0.13u
 
 * down flip-flop, same as up with fb as clock
-xmda1 adm rst vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmda1 adm hold vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmda2 ad fbi adm vdd sg13_lv_pmos w=6u l=0.13u
-xmda3 ad rst vss vss sg13_lv_nmos w=2u l=0.13u
+xmda3 ad rst adx vss sg13_lv_nmos w=2u l=0.13u
+xmda4 adx fbi vss vss sg13_lv_nmos w=2u l=0.13u
+xmda5 ad hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmdb1 bd ad vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmdb2 bd rst_b vdd vdd sg13_lv_pmos w=5u l=0.13u
 xmdb3 bd fbi bdm1 vss sg13_lv_nmos w=4u l=0.13u
@@ -45,16 +53,17 @@ xmdkp bd qd vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xmdqp qd bd vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmdqn qd bd vss vss sg13_lv_nmos w=3u l=0.13u
 
-* reset: rst_b = nand(qu, qd), rst = nand(rst_b, run) clears the armed nodes
-* hold keeps both armed nodes cleared, so the b nodes stay high without a reset pulse
+* reset
+* rst_b = nand(qu, qd) pulls both b nodes back up. rst = nor(bu, bd) is the same AND one gate
+* earlier, so the armed node of the later input is clear well before rst_b releases.
 xmr1n rst_b qu rm vss sg13_lv_nmos w=10u l=0.13u
 xmr2n rm qd vss vss sg13_lv_nmos w=10u l=0.13u
 xmr1p rst_b qu vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmr2p rst_b qd vdd vdd sg13_lv_pmos w=6u l=0.13u
-xmr3p rst rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmr4p rst run vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmr3n rst rst_b rm3 vss sg13_lv_nmos w=6u l=0.13u
-xmr4n rm3 run vss vss sg13_lv_nmos w=6u l=0.13u
+xmr3p rm3 bu vdd vdd sg13_lv_pmos w=2u l=0.13u ; light, rst drives only the two clear stacks
+xmr4p rst bd rm3 vdd sg13_lv_pmos w=2u l=0.13u
+xmr3n rst bu vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmr4n rst bd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * output window
 * The reset loop takes longer than the wanted overlap, so the outputs are gated off by rst_b
@@ -133,55 +142,54 @@ xms2qp s2 s2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xms2qn s2 s2b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmhop hold s2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmhon hold s2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmrunp run hold vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmrunn run hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* wire loads
-cw_en_b en_b vss 2.52f ; wire load
-cw_refm refm vss 3.35f ; wire load
-cw_fbm fbm vss 3.35f ; wire load
-cw_refi refi vss 3.5f ; wire load
-cw_fbi fbi vss 4.1f ; wire load
-cw_aum aum vss 2.6f ; wire load
-cw_rst rst vss 3.35f ; wire load
-cw_au au vss 2.9f ; wire load
-cw_bu bu vss 3.4f ; wire load
-cw_rst_b rst_b vss 5.22f ; wire load
-cw_bum1 bum1 vss 2.6f ; wire load
-cw_bum2 bum2 vss 2.6f ; wire load
-cw_qu qu vss 4f ; wire load
-cw_adm adm vss 2.6f ; wire load
-cw_ad ad vss 2.9f ; wire load
-cw_bd bd vss 3.4f ; wire load
-cw_bdm1 bdm1 vss 2.6f ; wire load
-cw_bdm2 bdm2 vss 2.6f ; wire load
-cw_qd qd vss 4f ; wire load
-cw_rm rm vss 3.2f ; wire load
-cw_run run vss 2.52f ; wire load
-cw_rm3 rm3 vss 2.3f ; wire load
-cw_rw rw vss 2.67f ; wire load
-cw_rd rd vss 3.65f ; wire load
-cw_gu gu vss 3.38f ; wire load
-cw_gum gum vss 2.6f ; wire load
-cw_su1 su1 vss 2.93f ; wire load
-cw_su2 su2 vss 2.9f ; wire load
-cw_mu1 mu1 vss 4.74f ; wire load
-cw_mu2 mu2 vss 4.74f ; wire load
-cw_gd gd vss 3.38f ; wire load
-cw_gdm gdm vss 2.6f ; wire load
-cw_sd1 sd1 vss 2.93f ; wire load
-cw_sd2 sd2 vss 2.9f ; wire load
-cw_md1 md1 vss 4.74f ; wire load
-cw_md2 md2 vss 4.74f ; wire load
-cw_s1am s1am vss 2.15f ; wire load
-cw_s1a s1a vss 2.3f ; wire load
-cw_s1b s1b vss 2.42f ; wire load
-cw_s1bm s1bm vss 2.15f ; wire load
-cw_s1 s1 vss 2.19f ; wire load
-cw_s2am0 s2am0 vss 2.15f ; wire load
-cw_s2am s2am vss 2.15f ; wire load
-cw_s2a s2a vss 2.3f ; wire load
-cw_s2b s2b vss 2.34f ; wire load
-cw_s2bm s2bm vss 2.15f ; wire load
-cw_s2 s2 vss 2.42f ; wire load
+* wire loads, 2 fF + 0.15 fF/um
+cw_en_b en_b vss 2.52f
+cw_refm refm vss 3.8f
+cw_fbm fbm vss 3.8f
+cw_refi refi vss 5.15f
+cw_fbi fbi vss 5.45f
+cw_aum aum vss 3.8f
+cw_rst rst vss 3.05f
+cw_au au vss 4.03f
+cw_bu bu vss 5.27f
+cw_rst_b rst_b vss 8.22f
+cw_bum1 bum1 vss 3.2f
+cw_bum2 bum2 vss 3.2f
+cw_qu qu vss 6.39f
+cw_adm adm vss 3.8f
+cw_ad ad vss 4.03f
+cw_bd bd vss 5.27f
+cw_bdm1 bdm1 vss 3.2f
+cw_bdm2 bdm2 vss 3.2f
+cw_qd qd vss 6.39f
+cw_rm rm vss 5f
+cw_rm3 rm3 vss 2.6f
+cw_rw rw vss 2.67f
+cw_rd rd vss 3.65f
+cw_gu gu vss 3.38f
+cw_gum gum vss 2.6f
+cw_su1 su1 vss 2.93f
+cw_su2 su2 vss 2.9f
+cw_mu1 mu1 vss 4.74f
+cw_mu2 mu2 vss 4.74f
+cw_gd gd vss 3.38f
+cw_gdm gdm vss 2.6f
+cw_sd1 sd1 vss 2.93f
+cw_sd2 sd2 vss 2.9f
+cw_md1 md1 vss 4.74f
+cw_md2 md2 vss 4.74f
+cw_s1am s1am vss 2.15f
+cw_s1a s1a vss 2.3f
+cw_s1b s1b vss 2.42f
+cw_s1bm s1bm vss 2.15f
+cw_s1 s1 vss 2.19f
+cw_s2am0 s2am0 vss 2.15f
+cw_s2am s2am vss 2.15f
+cw_s2a s2a vss 2.3f
+cw_s2b s2b vss 2.34f
+cw_s2bm s2bm vss 2.15f
+cw_s2 s2 vss 2.42f
+cw_aux aux vss 2.6f
+cw_adx adx vss 2.6f
 .ends pfd

@@ -222,3 +222,11 @@ The first gate paths ended each gate bar's Metal1 strap on one Via1 cut, 9 ohm, 
 ## Mismatch sample 3 at 250 ns
 
 The clean-clone `.ci/run` at commit "README: the step settings tried" (trap, 20 ps noise samples, 2 ps cap, loop run of 250 ns) took 30.6 minutes, and meteor_lock ended SIGNOFF FAIL on one row: vctrl_ripple_mismatch read 3.017 mV on sample 3 against 3 mV. The same sample read 2.98 mV with 5 ps samples and gear, and 2.83 mV with trap and no cap, so the row sat within the spread of the step settings. Its control node in that run was still settling. Over windows of eight reference cycles the ripple of each cycle fell from 5.8 mV at 130 ns to 2.84 mV at 210 ns and 2.64 mV at 247 ns, while the mean rose by only 0.15 mV over the last 40 ns: the static phase offset that sets each cycle's pump pulses relaxes for well over 100 ns after the lock at 85 ns. The same deck carried to 300 ns read 2.78 mV on sample 3 and 2.63 mV on sample 5 (2.77 mV at 250 ns), at 17.8 CPU-minutes a run. The loop bench now runs 300 ns. The slow relaxation itself is the loop's, not the bench's: the architecture's section "Benches and the CPU budget" expects every corner settled by 100 ns.
+
+## Detector re-arm at slow
+
+At slow the loop held a false point for about half the phases of ref against en. With ref started at 100 ps in the loop bench (a ref edge 131 ps before en's 50% point) it read 2600.0 MHz and passed the 8-cycle lock test at 150 ns, but kept 189.6 mV of vctrl ripple (`signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0` at commit "Loop bench at slow with the reference started at 100, 350 and 600 ps"). Each flip-flop cleared its armed node on every reset and armed again only after rst fell, while its clock was low. At slow that took so long that an edge coming less than about 550 ps after the later edge of a pair was lost (detector and pump, one fb edge moved against an in-phase pair). With fb 250 to 500 ps behind ref neither order of a pair could hold, the detector dropped every other ref or fb edge, and its alternating wide up and down pulses summed to about zero.
+
+The armed node now charges whenever its clock is low, through the reset too, and the reset clears it only while its clock is still high, which is all that keeps the later input from setting its flip-flop a second time. That alone still lost an edge 350 ps after a pair at slow, because rst came one gate after rst_b and held the armed nodes down for a gate after it. rst is now nor(bu, bd), one gate ahead of rst_b. At slow an edge is now lost only within about 250 ps of the later edge of a pair (275 ps with slow transistors at 105 C), and one that comes later is taken up to about 190 ps late. That is under half the period, 385 ps, so at any phase one order of the pair holds and the false point is gone. The start hold clears the armed nodes directly, so the detector's run inverter is gone. The flip-flop and reset nets also carried less wire load than the project's estimate of 2 fF plus 0.15 fF per um, and now carry that estimate.
+
+A faster version (8 um reset pull-ups, stronger q inverters, the output window gated so that a cleared flip-flop could not end the pulse) took edges 275 ps after a pair as well, but raised the loop's ripple to 3.7 mV at slow and 2.7 mV at tt. Near lock its up and dn lines swung unequally (upb about a quarter of up at 15 ps of phase error, against half with the first detector), so the switches' gate feedthrough was not cancelled by the dummies. It was not taken. The detector as built keeps the first detector's output path and sizes, and near lock its switch gate pulses match the first detector's within about 0.15 V.
