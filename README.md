@@ -24,7 +24,7 @@ meteor-lock is a 2.6 GHz integer-N charge-pump PLL for IHP SG13G2 (sg13_lv devic
 |---|---|---|
 | ref | in | 1.3 GHz CMOS reference, driven through 50 ohm with 50 ps edges |
 | en | in | enable, active high; low powers every block down and clamps vctrl to ground |
-| band1, band0 | in | static band code: 00 at slow, 01 at tt, 10 at fast |
+| band1, band0 | in | static band code: 00 at slow, 01 at tt, 10 at fast when the passives follow the transistors; otherwise the code that the crossing table gives |
 | out_p, out_n | out | differential 2.6 GHz tank output |
 | vctrl_test | out | control voltage through 1.5 Mohm of rhigh, for test only |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -64,41 +64,39 @@ The band moved up by about 0.3% with the redraw, well inside the window, so the 
 
 ### Whole loop
 
-The table gives the figures of the clean-clone `.ci/run` at commit "Loop bench carried to 300 ns" on a clean clone with an empty HOME (2026-12-25), in which `signoff run signoff/meteor_lock.toml` ran every bench with the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, the loop and supply benches with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. It ended in SIGNOFF OPEN with 11 of 21 rows met: every failure is on the pending list, with its reason. The column "5 ps noise, gear" gives the clean-clone run at commit "Crossing runs on the redrawn core" (the same core, 250 ns loop), and the column "first drawn core" the one at commit "Tank noise back at 5 ps samples", before the redraw (tt, slow, fast).
+The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the loop and supply benches on the work tree at commit "Detector flip-flops arm through a reset" (2026-12-25), with the merged extracted netlist of the redrawn VCO core and the other blocks as schematics. The loop and supply benches run trapezoidal integration with a 2 ps step cap and tank noise samples every 20 ps. The replica amplifier and start-up rows, whose benches do not hold the detector, are those of the clean-clone `.ci/run` at commit "Loop bench carried to 300 ns". Every row that fails is on the pending list with its reason.
 
-| Row | Limit | tt | slow | fast | Status | 5 ps noise, gear | First drawn core |
-|---|---|---|---|---|---|---|---|
-| locks_typical, locks | 1 | 1 | 1 | 1 | met | 1, 1, 1 | 1, 1, 1 |
-| locked_frequency | 2598.7 to 2601.3 MHz | 2600.046 | 2600.033 | 2600.002 | met | 2600.090, 2600.047, 2599.998 | 2600.071, 2600.045, 2599.997 |
-| lock_time | 200 ns max | 101.0 | 78.9 | 63.0 | met | 101.2, 78.4, 63.1 | 87.0, 73.3, 62.7 |
-| vctrl_ripple | 3 mV max | 1.76 | 2.68 | 1.71 | met | 1.70, 2.63, 1.81 | 1.72, 2.62, 1.91 |
-| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.41, 1.94, 2.78, 2.16, 2.63 | | | met | 1.47, 1.98, 2.98, 2.13, 2.77 | 1.44, 2.79, 2.39, 2.19, 2.61 |
-| supply_pushing | 0.2% max | 0.209 | 0.254 | 0.156 | open | 0.209, 0.250, 0.157 | 0.204, 0.240, 0.155 |
-| power (tt only) | 8 mW max | 5.72 | | | met | 5.73 | 5.72 |
-| replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met | 65.4, 68.0, 65.8 | 65.4, 68.0, 65.8 |
-| bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met | 8.9, 11.2, 5.8 | 8.9, 11.2, 5.8 |
-| vco_startup | 30 ns max | 12.5 | 22.0 | 9.8 | met | 12.5, 22.0, 9.8 | 12.7, 22.3, 9.9 |
-| divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met | 1.8, 3.1, 1.0 | 1.8, 3.1, 1.0 |
-| phase_margin, phase_noise, model_agreement | | | | | model not built | | |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| locks_typical, locks | 1 | 1 | 1 | 1 | met |
+| locked_frequency | 2598.7 to 2601.3 MHz | 2600.071 | 2600.034 | 2600.003 | met |
+| lock_time | 200 ns max | 101.5 | 78.9 | 66.7 | met |
+| vctrl_ripple | 3 mV max | 1.60 | 2.65 | 1.75 | met |
+| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 2.40, 2.05, 2.52, 3.37, 1.44 | | | not met on sample 4 |
+| locks_ref_phase (slow, ref from 100, 350, 600 ps) | 1 | | 1, 1, 1 | | met |
+| lock_time_ref_phase | 200 ns max | | 176.8, 120.0, 154.4 | | met |
+| locked_frequency_ref_phase | 2598.7 to 2601.3 MHz | | 2600.063, 2600.047, 2600.057 | | met |
+| vctrl_ripple_ref_phase | 3 mV max | | 2.56, 2.61, 2.57 | | met |
+| supply_pushing | 0.2% max | 0.209 | 0.252 | 0.163 | open |
+| power (tt only) | 8 mW max | 5.64 | | | met |
+| replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met |
+| bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met |
+| vco_startup | 30 ns max | 12.5 | 22.0 | 9.8 | met |
+| divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met |
+| phase_noise | -110 dBc/Hz max | -100.2 | | | not met by the VCO; model not built |
+| phase_margin, model_agreement | | | | | model not built |
 
-The mismatch samples lock in 73.1 to 85.3 ns. Sample 3 reads 2.78 mV of ripple over the 40 ns that end at 300 ns; it read 2.98 mV at 250 ns with 5 ps noise and gear, and 3.017 mV at 250 ns with the present step settings, while its loop was still settling (`doc/failures.md`).
+The mismatch samples lock in 54.6 to 96.5 ns. Sample 4 reads 3.37 mV over the last 40 ns and stands on the pending list. Its loop sits at the edge of the detector's dead zone with one partial up pulse a cycle, and its ripple grew from 2.75 mV over the 40 ns that end at 220 ns. The detector's new devices change the order of the mismatch draws, so every sample is a new draw of the whole IP, and the detector before this one read 1.41, 1.94, 2.78, 2.16 and 2.63 mV on its own draws.
 
-The loop filter is now 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), against 38 to 40 deg for the first filter (1 kohm, 25 pF, 0.3 pF). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. Hold now falls 30.3, 39.1 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.466 V, and the loop settles at 0.368, 0.329 and 0.377 V. The mismatch samples lock in 49.5 to 93.8 ns. With the first filter the same run read lock times of 135.6, 172.6 and 118.2 ns, ripple of 7.5, 12.8 and 7.2 mV and supply pushing of 0.188, 0.228 and 0.141% (clean-clone run at commit "Shunt option for the extracted core's operating point at slow").
+The lock time depends on where ref stands when en rises, which no chip sets, so the single figure at each corner holds for the loop bench's own start only (a ref edge 31 ps before en's 50% point). Hold falls at an instant set by the start chain, and the detector's release is not yet timed against ref. Over twelve starts of ref spread across the period at slow (a ref edge 31, 84, 131, 180, 276, 373, 400, 469, 565, 650, 661 and 757 ps before en's 50% point, `signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0 --at ref_delay_ps=N`), the loop locked in 78.9, 178.6, 176.8, 167.8, 157.6, 155.3, 154.4, 144.2, 130.9, 120.0, 117.7 and 84.6 ns, with 2.56 to 2.65 mV of ripple and 2600.03 to 2600.07 MHz. The long ways in slip cycles for about 100 ns, and they settle with vctrl up to 23 mV higher for the same frequency. With typical transistors at 1.08 V and -40 C the loop locked in 122.2 and 107.0 ns with 2.83 mV at the 31 and 131 ps starts. The row's limit of 200 ns is the figure to design against.
 
-The supply pushing grew with the slower crossover of the new filter (about 14 MHz against 26 MHz in the loop calculation). Its peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge. The planted cp_amp fault was caught in the same run, and the start-up and replica amplifier figures in the table are from it too. The supply square now starts at 170 ns. The supply row read 0.204, 0.240 and 0.155% on the first drawn core (0.206, 0.246 and 0.155% with Magic's netlist and the square at 200 ns) and reads 0.209, 0.250 and 0.157% on the redrawn one.
+Each detector flip-flop arms whenever its input is low, through a reset too, and the reset clears the armed node only while that input is still high. An edge is therefore lost only when it comes within about 250 ps of the later edge of a pair at slow (275 ps with slow transistors at 1.08 V and 105 C, 200 ps at tt), under half the 769 ps period, so one order of every pair holds at any phase (detector and pump, schematic, one edge moved against an in-phase pair). Before this change the slow corner lost any edge within about 550 ps, and with ref started at 100 ps the loop held a false point with 189.6 mV of ripple (`doc/failures.md`). Near lock the detector still has a dead zone, because its in-phase pulses do not reach the switch thresholds at slow (pending as pfd_in_phase_pulse).
 
-On the redrawn core, the loop bench at each corner (`signoff sim signoff/meteor_lock.toml loop --corner C --samples 0` on the work tree at commit "VCO core redrawn about a mirror axis", merged extracted core, three runs at once beside the crossing runs) read:
+The phase-noise row is not met by the present VCO. The VCO block bench (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core, on the work tree at commit "Loop bench at slow with the reference started at 100, 350 and 600 ps") estimates -100.2 dBc/Hz at 1 MHz from `.noise` of the tank and core, 10 dB above the row. Almost all of it is the varactor gates' noise through Kvco, with the tank and core at -119.8 dBc/Hz. The phase-domain model that the row names is not built yet.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| lock_ns | 101.2 | 78.4 | 63.1 |
-| f_avg_mhz | 2600.090 | 2600.047 | 2599.998 |
-| vctrl_ripple_mv | 1.70 | 2.63 | 1.81 |
-| power_mw | 5.73 | 4.31 | 7.95 |
-| settled vctrl, V | 0.379 | 0.336 | 0.379 |
-| CPU-minutes by ngspice's count | 24.9 | 24.7 | 25.0 |
+The loop filter is 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. In the loop runs above hold falls 30.3, 39.6 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.465 V, and the loop settles at 0.380, 0.337 and 0.380 V.
 
-Every row that these runs read is met as before. The lock at tt now takes 101.2 ns against 87.0 ns on the first drawn core, past the 90 ns that the architecture's section "Benches and the CPU budget" sets as a design target (the row is 200 ns). The settled control voltage at tt moved from 0.368 to 0.379 V with the redraw, and the cause of the later entry into 0.1% has not been analysed yet.
+The supply pushing peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge, and the filter's crossover of about 14 MHz is slow to pull it back. The supply square starts at 170 ns. The planted cp_amp fault was caught in the clean-clone `.ci/run` at commit "Loop bench carried to 300 ns".
 
 ### Reference and feedback paths
 
@@ -110,11 +108,11 @@ A supply step moves the delay of the feedback path (div_buf, div2) far more than
 | the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
 | tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
 
-The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and 0.209, 0.250 and 0.157% with the present one on the redrawn core (the sign-off run above).
+The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.209, 0.252 and 0.163% with the present filter on the redrawn core (the runs above).
 
 ### Crossing runs
 
-`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and vco_band on every band code at each crossing, and writes `doc/crossings.md`. It was run whole again on the redrawn core (`python3 -m meteor.crossings --jobs 3` on the work tree at commit "VCO core redrawn about a mirror axis", merged extraction). The bias, divider, replica amplifier and amplitude detector work at every crossing, and the VCO starts in 12 to 19 ns. The detector block bench fails at every crossing, as it does at the corners. At vctrl 0 the VCO sits at 2553 MHz with slow transistors and best-case passives on code 00, 1.7% below 2.6 GHz, where acquisition from ground needs 2%. The bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against the 15 ns budget (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps.
+`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives, and vco_band on every band code at each crossing, and writes `doc/crossings.md`. It was run whole again on the redrawn core (`python3 -m meteor.crossings --jobs 3` on the work tree at commit "VCO core redrawn about a mirror axis", merged extraction). The bias, divider, replica amplifier and amplitude detector work at every crossing, and the VCO starts in 12 to 19 ns. The detector block bench fails at every crossing, as it does at the corners, on its in-phase pulse measure. At vctrl 0 the VCO sits at 2553 MHz with slow transistors and best-case passives on code 00, 1.7% below 2.6 GHz, where acquisition from ground needs 2%. The bias settles in 15.7 ns with fast transistors at 1.08 V and 105 C against the 15 ns budget (the row is 20 ns), and the path delay difference reads 3.1 ps with slow transistors and best-case passives against 3 ps.
 
 Every crossing has a band code that puts 2.6 GHz inside the lock window, but not always the corner's code and not always with the 2% margin that band_covers asks at the corners:
 
