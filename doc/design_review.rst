@@ -195,7 +195,7 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
    * - D1
      - CI took 96 minutes (551 CPU-minutes) of the 120 that a landing may take. Magic writes one device per finger, 325 MOS fingers in the core where the schematic has 14 devices, and a loop run with that netlist cost about 50 CPU-minutes. The runs were also longer than the rows seemed to need.
      - blocks the model and fractional-N work
-     - ``make extract`` writes Magic's netlist through ``signoff extract`` and merges each set of parallel fingers into one device (``python3 -m meteor.fingers``), and both configurations sign off on that netlist with ``extracted``. The merge writes one finger with m set to the count, because PSP's ng form models shared diffusions and ran the core 2.5% fast. Each net's diffusion area and perimeter are spread over its fingers by width, so no finger carries as=0. A 160 ns loop run misses the ripple rows while the loop still settles, so the loop runs 300 ns (a mismatch sample still settled at 250 ns), and the supply square moved to 170 and 220 ns in a 260 ns run. The tank noise now draws a sample every 20 ps and the two long benches run trapezoidal integration with a 2 ps step cap, which reads as runs capped at 0.5 and 1 ps with about 40% fewer points than the 5 ps noise samples gave. CI took 37.3 minutes.
+     - ``make extract`` writes Magic's netlist through ``signoff extract`` and merges each set of parallel fingers into one device (``python3 -m meteor.fingers``), and both configurations sign off on that netlist with ``extracted``. The merge writes one finger with m set to the count, because PSP's ng form models shared diffusions and ran the core 2.5% fast. Each net's diffusion area and perimeter are spread over its fingers by width, so no finger carries as=0. A 160 ns loop run misses the ripple rows while the loop still settles, so the loop runs 300 ns (a mismatch sample still settled at 250 ns), and the supply square moved to 170 and 220 ns in a 260 ns run. The tank noise now draws a sample every 20 ps and the two long benches run trapezoidal integration with a 2 ps step cap, which reads as runs capped at 0.5 and 1 ps with about 40% fewer points than the 5 ps noise samples gave. CI took 37.3 minutes, and 58.5 minutes with the detector's repair, whose fourteen runs took half as long again each for the same time points (cause not found).
      - ``tests/test_fingers.py``; the CPU table, the flat against merged figures and the step-setting table in the README
    * - D2
      - The tank current runs on 1 um Metal3 trunks of about 190 squares (about 17 ohm) between the pairs and the inductor port, and the varactor gates take about 9 ohm more, which by hand halves the tank's Q. The extraction puts about 150 fF on each tank node, and the core is not mirror-symmetric.

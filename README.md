@@ -64,7 +64,7 @@ The band moved up by about 0.3% with the redraw, well inside the window, so the 
 
 ### Whole loop
 
-The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the loop and supply benches on the work tree at commit "Detector flip-flops arm through a reset" (2026-12-25), with the merged extracted netlist of the redrawn VCO core and the other blocks as schematics. The loop and supply benches run trapezoidal integration with a 2 ps step cap and tank noise samples every 20 ps. The replica amplifier and start-up rows, whose benches do not hold the detector, are those of the clean-clone `.ci/run` at commit "Loop bench carried to 300 ns". Every row that fails is on the pending list with its reason.
+The figures below are from `signoff run signoff/meteor_lock.toml` in the clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset" with an empty HOME (2026-12-25), and the same `signoff sim` runs on the work tree at commit "Detector flip-flops arm through a reset" read the same. Every bench ran with the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, and the loop and supply benches with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The sign-off ended in SIGNOFF OPEN with 14 of 25 items met, and every failure is on the pending list with its reason. The phase-noise figure is the VCO block bench's, named below.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -90,13 +90,13 @@ The mismatch samples lock in 54.6 to 96.5 ns. Sample 4 reads 3.37 mV over the la
 
 The lock time depends on where ref stands when en rises, which no chip sets, so the single figure at each corner holds for the loop bench's own start only (a ref edge 31 ps before en's 50% point). Hold falls at an instant set by the start chain, and the detector's release is not yet timed against ref. Over twelve starts of ref spread across the period at slow (a ref edge 31, 84, 131, 180, 276, 373, 400, 469, 565, 650, 661 and 757 ps before en's 50% point, `signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0 --at ref_delay_ps=N`), the loop locked in 78.9, 178.6, 176.8, 167.8, 157.6, 155.3, 154.4, 144.2, 130.9, 120.0, 117.7 and 84.6 ns, with 2.56 to 2.65 mV of ripple and 2600.03 to 2600.07 MHz. The long ways in slip cycles for about 100 ns, and they settle with vctrl up to 23 mV higher for the same frequency. With typical transistors at 1.08 V and -40 C the loop locked in 122.2 and 107.0 ns with 2.83 mV at the 31 and 131 ps starts. The row's limit of 200 ns is the figure to design against.
 
-Each detector flip-flop arms whenever its input is low, through a reset too, and the reset clears the armed node only while that input is still high. An edge is therefore lost only when it comes within about 250 ps of the later edge of a pair at slow (275 ps with slow transistors at 1.08 V and 105 C, 200 ps at tt), under half the 769 ps period, so one order of every pair holds at any phase (detector and pump, schematic, one edge moved against an in-phase pair). Before this change the slow corner lost any edge within about 550 ps, and with ref started at 100 ps the loop held a false point with 189.6 mV of ripple (`doc/failures.md`). Near lock the detector still has a dead zone, because its in-phase pulses do not reach the switch thresholds at slow (pending as pfd_in_phase_pulse).
+Each detector flip-flop arms whenever its input is low, through a reset too, and the reset clears the armed node only while that input is still high. An edge is therefore lost only when it comes within about 250 ps of the later edge of a pair at slow and with slow transistors at 1.08 V and 105 C, and within about 150 ps at tt. Both are under half the 769 ps period, so one order of every pair holds at any phase (detector and pump, schematic, one edge moved against an in-phase pair). Before this change the slow corner lost any edge within about 550 ps, and with ref started at 100 ps the loop held a false point with 189.6 mV of ripple (`doc/failures.md`). Near lock the detector still has a dead zone, because its in-phase pulses do not reach the switch thresholds at slow (pending as pfd_in_phase_pulse).
 
 The phase-noise row is not met by the present VCO. The VCO block bench (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core, on the work tree at commit "Loop bench at slow with the reference started at 100, 350 and 600 ps") estimates -100.2 dBc/Hz at 1 MHz from `.noise` of the tank and core, 10 dB above the row. Almost all of it is the varactor gates' noise through Kvco, with the tank and core at -119.8 dBc/Hz. The phase-domain model that the row names is not built yet.
 
 The loop filter is 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. In the loop runs above hold falls 30.3, 39.6 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.465 V, and the loop settles at 0.380, 0.337 and 0.380 V.
 
-The supply pushing peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge, and the filter's crossover of about 14 MHz is slow to pull it back. The supply square starts at 170 ns. The planted cp_amp fault was caught in the clean-clone `.ci/run` at commit "Loop bench carried to 300 ns".
+The supply pushing peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge, and the filter's crossover of about 14 MHz is slow to pull it back. The supply square starts at 170 ns. The planted cp_amp fault was caught in the same CI run.
 
 ### Reference and feedback paths
 
@@ -191,9 +191,7 @@ CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `
 | div_start | 0.2 | 0.2 |
 | cp_stability | 0.05 | 0.04 |
 
-In the clean-clone CI at commit "Loop bench carried to 300 ns" (trap, 2 ps step cap, 20 ps noise samples) the loop run at tt took 18.8 CPU-minutes for 300 ns and the supply run 17.9 for 260 ns by ngspice's own count; the short benches were not timed there.
-
-The whole `.ci/run` on a clean clone with an empty HOME took 37.3 minutes of wall time on 8 cores at commit "Loop bench carried to 300 ns", with nothing else running beside it, and it passed (pytest 139 passed, meteor_lock SIGNOFF OPEN with 11 of 21 rows met, vco_core SIGNOFF PASS). That is inside the 45 minutes that the plan holds and past the 30-minute aim. Its eleven whole-IP runs took 198 CPU-minutes by ngspice's own count: 18.8, 18.2 and 18.4 for the 300 ns loop runs at tt, slow and fast, 17.8 to 18.6 for each mismatch sample, and 17.9, 16.7 and 17.6 for the 260 ns supply runs. They go in two waves on 8 cores, of about 19 minutes each. The same clone at the commit before, with the loop at 250 ns, took 30.6 minutes and failed on mismatch sample 3 (3.017 mV). Before the step change, at commit "Crossing runs on the redrawn core", CI took 55.4 minutes and its eleven runs 302 CPU-minutes (25.9 to 29.1 each, 5 ps noise samples and gear); the merged netlist of the first drawn core took 318 CPU-minutes at commit "Tank noise back at 5 ps samples", and Magic's netlist 551 CPU-minutes (96 minutes). With the three agreement runs and the fractional run that come next, at about 18 CPU-minutes each, CI would hold 15 whole-IP runs, again in two waves, about 40 minutes by this count: the 45 minutes hold, with little room.
+The whole `.ci/run` on a clean clone with an empty HOME took 58.5 minutes of wall time on 8 cores at commit "README and pending: the loop's figures with the detector that arms through its reset", with nothing else running beside it, and it passed (pytest 139 passed, meteor_lock SIGNOFF OPEN with 14 of 25 items met, vco_core SIGNOFF PASS). That is past the 45 minutes that the plan holds. Its fourteen whole-IP runs (the eleven before and the three reference phases at slow) took 366 CPU-minutes by ngspice's own count, 24.7 to 27.7 each, in two waves on 8 cores, so the three added runs fit in the second wave and the wall time is set by the time of one run. The same 300 ns loop run at tt, with the same 164,030 time points, took 18.8 CPU-minutes in the clean-clone run at commit "Loop bench carried to 300 ns" (37.3 minutes in all) and 27.6 here, and the cause of that difference has not been found. The three agreement runs and the fractional run that come next would make 18 whole-IP runs, a third wave on 8 cores.
 
 The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
 
