@@ -27,8 +27,9 @@ block:
 crossings: extract
 	$(PYTHON) -m meteor.crossings --jobs 4
 
+# the reference phase rows run at slow in the sign-off; here every row takes the bench's default start
 loop: extract
-	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E 'loop|lock|f_avg'
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at ref_delay_ps=200 | grep -E 'loop|lock|f_avg'
 
 # drawn VCO core into build/gds
 layout:

@@ -22,8 +22,7 @@ xmbf2n fbi fbm vss vss sg13_lv_nmos w=3u l=0.13u
 * gates long (qu, rst_b, bu). au arms whenever refi is low, during a reset too, and rst
 * clears it only while refi is still high. The later input of a pair then cannot set its
 * flip-flop again when rst_b releases, while the earlier one, low again by then, stays armed
-* and takes its next edge as soon as rst_b is back. Cleared on every reset, au lost the slow
-* corner any edge that came less than about 550 ps after the later edge of a pair.
+* and takes its next edge as soon as rst_b is back.
 xmua1 aum hold vdd vdd sg13_lv_pmos w=6u l=0.13u ; no arming during the start hold
 xmua2 au refi aum vdd sg13_lv_pmos w=6u l=0.13u
 xmua3 au rst aux vss sg13_lv_nmos w=2u l=0.13u

@@ -88,9 +88,9 @@ The figures below are from `signoff run signoff/meteor_lock.toml` in the clean-c
 
 The mismatch samples lock in 54.6 to 96.5 ns. Sample 4 reads 3.37 mV over the last 40 ns and stands on the pending list. Its loop sits at the edge of the detector's dead zone with one partial up pulse a cycle, and its ripple grew from 2.75 mV over the 40 ns that end at 220 ns. The detector's new devices change the order of the mismatch draws, so every sample is a new draw of the whole IP, and the detector before this one read 1.41, 1.94, 2.78, 2.16 and 2.63 mV on its own draws.
 
-The lock time depends on where ref stands when en rises, which no chip sets, so the single figure at each corner holds for the loop bench's own start only (a ref edge 31 ps before en's 50% point). Hold falls at an instant set by the start chain, and the detector's release is not yet timed against ref. Over twelve starts of ref spread across the period at slow (a ref edge 31, 84, 131, 180, 276, 373, 400, 469, 565, 650, 661 and 757 ps before en's 50% point, `signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0 --at ref_delay_ps=N`), the loop locked in 78.9, 178.6, 176.8, 167.8, 157.6, 155.3, 154.4, 144.2, 130.9, 120.0, 117.7 and 84.6 ns, with 2.56 to 2.65 mV of ripple and 2600.03 to 2600.07 MHz. The long ways in slip cycles for about 100 ns, and they settle with vctrl up to 23 mV higher for the same frequency. With typical transistors at 1.08 V and -40 C the loop locked in 122.2 and 107.0 ns with 2.83 mV at the 31 and 131 ps starts. The row's limit of 200 ns is the figure to design against.
+The lock time depends on where ref stands when en rises, which no chip sets, so the single figure at each corner holds for the loop bench's own start only (a ref edge 31 ps before en's 50% point). Hold falls at an instant set by the start chain, and the detector's release is not yet timed against ref. Over twelve starts of ref spread across the period at slow (a ref edge 31, 84, 131, 180, 276, 373, 400, 469, 565, 650, 661 and 757 ps before en's 50% point, `signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0 --at ref_delay_ps=N` in copies of the work tree at commit "Detector flip-flops arm through a reset"), the loop locked in 78.9, 178.6, 176.8, 167.8, 157.6, 155.3, 154.4, 144.2, 130.9, 120.0, 117.7 and 84.6 ns, with 2.56 to 2.65 mV of ripple and 2600.03 to 2600.07 MHz. The long ways in slip cycles for about 100 ns, and they settle with vctrl up to 23 mV higher for the same frequency. With typical transistors at 1.08 V and -40 C the loop locked in 122.2 and 107.0 ns with 2.83 mV at the 31 and 131 ps starts (the same runs with `--corner tt --at vdd=1.08 --at temp=-40`). The row's limit of 200 ns is the figure to design against.
 
-Each detector flip-flop arms whenever its input is low, through a reset too, and the reset clears the armed node only while that input is still high. An edge is therefore lost only when it comes within about 250 ps of the later edge of a pair at slow and with slow transistors at 1.08 V and 105 C, and within about 150 ps at tt. Both are under half the 769 ps period, so one order of every pair holds at any phase (detector and pump, schematic, one edge moved against an in-phase pair). Before this change the slow corner lost any edge within about 550 ps, and with ref started at 100 ps the loop held a false point with 189.6 mV of ripple (`doc/failures.md`). Near lock the detector still has a dead zone, because its in-phase pulses do not reach the switch thresholds at slow (pending as pfd_in_phase_pulse).
+Each detector flip-flop arms whenever its input is low, through a reset too, and the reset clears the armed node only while that input is still high. An edge is therefore lost only when it comes within about 250 ps of the later edge of a pair at slow and with slow transistors at 1.08 V and 105 C, and within about 150 ps at tt. Both are under half the 769 ps period, so one order of every pair holds at any phase. These limits come from scratch decks outside the project, not committed: the pfd and pump deck's close-edge case with the moved fb edge swept from 150 to 350 ps, detector and pump as schematics. Before this change the slow corner lost any edge within about 550 ps, and with ref started at 100 ps the loop held a false point with 189.6 mV of ripple (`doc/failures.md`). Near lock the detector still has a dead zone, because its in-phase pulses do not reach the switch thresholds at slow (pending as pfd_in_phase_pulse).
 
 The phase-noise row is not met by the present VCO. The VCO block bench (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core, on the work tree at commit "Loop bench at slow with the reference started at 100, 350 and 600 ps") estimates -100.2 dBc/Hz at 1 MHz from `.noise` of the tank and core, 10 dB above the row. Almost all of it is the varactor gates' noise through Kvco, with the tank and core at -119.8 dBc/Hz. The phase-domain model that the row names is not built yet.
 

@@ -225,8 +225,12 @@ The clean-clone `.ci/run` at commit "README: the step settings tried" (trap, 20 
 
 ## Detector re-arm at slow
 
-At slow the loop held a false point for about half the phases of ref against en. With ref started at 100 ps in the loop bench (a ref edge 131 ps before en's 50% point) it read 2600.0 MHz and passed the 8-cycle lock test at 150 ns, but kept 189.6 mV of vctrl ripple (`signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0` at commit "Loop bench at slow with the reference started at 100, 350 and 600 ps"). Each flip-flop cleared its armed node on every reset and armed again only after rst fell, while its clock was low. At slow that took so long that an edge coming less than about 550 ps after the later edge of a pair was lost (detector and pump, one fb edge moved against an in-phase pair). With fb 250 to 500 ps behind ref neither order of a pair could hold, the detector dropped every other ref or fb edge, and its alternating wide up and down pulses summed to about zero.
+At slow the loop held a false point for about half the phases of ref against en. With ref started at 100 ps in the loop bench (a ref edge 131 ps before en's 50% point) it read 2600.0 MHz and passed the 8-cycle lock test at 150 ns, but kept 189.6 mV of vctrl ripple (`signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0` at commit "Loop bench at slow with the reference started at 100, 350 and 600 ps"). Each flip-flop cleared its armed node on every reset and armed again only after rst fell, while its clock was low. At slow that took so long that an edge coming less than about 550 ps after the later edge of a pair was lost (detector and pump as schematics in scratch copies of the pfd and pump deck's close-edge case, one fb edge moved against an in-phase pair, not committed). With fb 250 to 500 ps behind ref neither order of a pair could hold, the detector dropped every other ref or fb edge, and its alternating wide up and down pulses summed to about zero.
 
 The armed node now charges whenever its clock is low, through the reset too, and the reset clears it only while its clock is still high, which is all that keeps the later input from setting its flip-flop a second time. That alone still lost an edge 350 ps after a pair at slow, because rst came one gate after rst_b and held the armed nodes down for a gate after it. rst is now nor(bu, bd), one gate ahead of rst_b. At slow an edge is now lost only within about 250 ps of the later edge of a pair (the same with slow transistors at 105 C, about 150 ps at tt), and one that comes later is taken up to about 190 ps late. That is under half the period, 385 ps, so at any phase one order of the pair holds and the false point is gone. The start hold clears the armed nodes directly, so the detector's run inverter is gone. The flip-flop and reset nets also carried less wire load than the project's estimate of 2 fF plus 0.15 fF per um, and now carry that estimate.
 
 A faster version (8 um reset pull-ups, stronger q inverters, the output window gated so that a cleared flip-flop could not end the pulse) took edges 275 ps after a pair as well, but raised the loop's ripple to 3.7 mV at slow and 2.7 mV at tt. Near lock its up and dn lines swung unequally (upb about a quarter of up at 15 ps of phase error, against half with the first detector), so the switches' gate feedthrough was not cancelled by the dummies. It was not taken. The detector as built keeps the first detector's output path and sizes, and near lock its switch gate pulses match the first detector's within about 0.15 V.
+
+## Mismatch sample 4 with the repaired detector
+
+The clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset" read 2.40, 2.05, 2.52, 3.37 and 1.44 mV of vctrl ripple on the five samples at tt, so vctrl_ripple_mismatch, met before, misses on sample 4. The detector's added devices change the order of the mismatch draws, so each sample is a new draw of the whole IP, not the old sample with a new detector. On sample 4 the loop sits at the edge of the detector's dead zone and gives one partial up pulse a cycle (a 2.3 mV step and a 1.0 mV dip), and the ripple of the 40 ns windows grows from 2.75 mV at 220 ns to 3.37 mV at 300 ns. Two narrower output windows (rw with a 1.2 or 1.5 um PMOS, which take the in-phase swing at tt from 0.35 V to 0.24 and 0.13 V) were run on the same draws, but sixteen whole-IP runs at once on 8 cores ran past the bench's 60-minute limit and gave no figure. Not fixed yet. The row stands on the pending list.
