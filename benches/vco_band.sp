@@ -52,7 +52,7 @@ vpar_hi par_hi 0 {vhi}
 * control voltage through the loop filter's R1, with the drawn C2 on vctrl
 vsrc src 0 dc {vlo}
 rfilter src vctrl 450
-cfilter vctrl 0 2p
+cfilter vctrl 0 3p
 
 * a differential kick, since each run starts from a balanced operating point
 ikick out_n out_p pwl(0 0 100p 0 120p 5m 140p 0)

@@ -79,7 +79,7 @@ vband0 band0 0 {band0*vdd_run}
 * control voltage through the loop filter's R1, with the drawn C2 on vctrl
 vsrc src 0 dc {vmid}
 rfilter src vctrl 450
-cfilter vctrl 0 2p
+cfilter vctrl 0 3p
 
 * a kick for runs B, which start from a balanced operating point
 ikick out_n out_p pwl(0 0 100p 0 120p 5m 140p 0)

@@ -48,8 +48,8 @@ vpar_vdd par_vdd 0 {vdd}
 
 * control node held at ground through the loop filter's R1, with the drawn C2
 vctrl_src ctrl_src 0 0
-rfilter ctrl_src vctrl 1k
-cfilter vctrl 0 0.3p
+rfilter ctrl_src vctrl 450
+cfilter vctrl 0 3p
 
 .option method=gear reltol=1e-4
 .control

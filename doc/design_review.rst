@@ -120,7 +120,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L4
      - The phase margin is about 38 deg with the filter as built (R1 1 kohm, C1 25 pF, 0.3 pF drawn), because the varactor network loads the control node with about 3.6 pF.
      - blocks phase margin
-     - The loop calculation (``meteor/loopcalc.py``, printout in ``doc/loop_calc.txt``) on Icp, Kvco and control-node capacitance simulated at each corner with the schematic core gave the first filter 38 to 40 deg and the plan's filter 55.5 to 57 deg. The filter is now 450 ohm, 90 pF and 2 pF drawn, and C1 is precharged at enable (case 17).
+     - The loop calculation (``meteor/loopcalc.py``, printout in ``doc/loop_calc.txt``) on Icp, Kvco and control-node capacitance simulated at each corner with the schematic core gave the first filter 38 to 40 deg and the plan's filter 55.5 to 57 deg. The filter is now 450 ohm, 90 pF and 3 pF drawn (53.8 to 55.2 deg), and C1 is precharged at enable (case 17).
      - the loop calculation; ``loop`` at every corner; model bench (not built yet, pending)
    * - L5
      - Supply pushing is carried by the unequal reference and feedback paths, not by the VCO.
@@ -170,7 +170,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - 19
      - The varactor network and drawn C2 as first planned gave only 33 dB at 5.2 GHz, and 10 ps of complement skew gives several millivolts of ripple.
      - blocks ripple
-     - The drawn C2 is now 2 pF, and the loop calculation gives 41.5 to 46.6 dB from the varactor node to vctrl at 5.2 GHz. The switching skew target of 2 ps at the switch gates is still open with the detector.
+     - The drawn C2 is now 3 pF, and the loop calculation gives 44.4 to 49.9 dB from the varactor node to vctrl at 5.2 GHz. The switching skew target of 2 ps at the switch gates is still open with the detector.
      - ``loop`` ripple at every corner and on the five samples; the pfd and pump bench (pending)
    * - 20
      - The long runs exceed the 30-minute CI aim once the drawn core, the agreement runs and the faults are added.
@@ -248,7 +248,7 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
      - Open. A stack budget at 1.055 V and -40 C first, then about 0.1 V won or the frequency's sensitivity to the tail current lowered. The tail-gate filter capacitor goes to vdd.
      - the VCO block bench's pushing at slow; ``supply`` at every corner (pending)
    * - D7
-     - At slow edges within 550 ps of a pair were lost, and the loop held 190 mV of ripple at half the ref phases.
-     - blocks ripple at slow
-     - Flip-flops arm through a reset; rst is nor(bu, bd).
-     - ``loop`` at slow, ref at 100, 350, 600 ps
+     - At slow, edges within 550 ps of a pair were lost; 190 mV of ripple at half the ref phases.
+     - blocks ripple
+     - Flip-flops arm through a reset; rst is nor(bu, bd); C2 3 pF against gate feedthrough.
+     - ``loop`` at slow, three ref phases; samples at tt

@@ -17,8 +17,12 @@ xc1e vc1 vss cap_cmim w=100u l=100u
 xc1f vc1 vss cap_cmim w=100u l=100u
 
 * ripple capacitor, drawn part of C2
-* The varactor network adds about 1 pF of its own and the varactors sit behind it.
-xc2 vctrl vss cap_cmim w=36.5u l=36.5u ; 2 pF
+* The varactor network adds about 1 pF of its own and the varactors sit behind it. Near lock
+* the detector's in-phase pulses stop short of the rails, with unequal swings on up and upb,
+* so the switch gates and their dummies couple a few fC onto vctrl each cycle that do not
+* cancel. 3 pF keeps that under the ripple row on the mismatch samples, and the loop
+* calculation still gives 53.8 deg of phase margin or more.
+xc2 vctrl vss cap_cmim w=44.7u l=44.7u ; 3 pF
 
 * clamp while en is low
 * Long channel keeps the off leakage at fast and hot far below the pump's mismatch current.

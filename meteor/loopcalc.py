@@ -32,7 +32,7 @@ class Filter:
 
 # R1 with its contacts at tt: 1030 ohm for the first filter's 2 um by 7.7 um, 448 ohm as drawn now
 FIRST = Filter(1030.0, 25e-12, 0.3e-12)
-DRAWN = Filter(448.46, 90e-12, 2e-12)
+DRAWN = Filter(448.46, 90e-12, 3e-12)
 
 # Simulated inputs at each corner, schematic core.
 # icp_block_ua: cp_block's icp_ua, on an ideal 20 uA bias input, at the middle of the window;
@@ -253,7 +253,7 @@ def report(out):
     # alternatives near the drawn filter
     resistors = (350.0, 400.0, 450.0, 500.0, 550.0, 600.0)
     first = (70e-12, 80e-12, 90e-12, 100e-12, 110e-12)
-    second = (1e-12, 1.5e-12, 2e-12, 2.5e-12)
+    second = (1e-12, 1.5e-12, 2e-12, 2.5e-12, 3e-12)
     held = candidates(resistors, first, second)
     line(f"filters on the grid R1 {resistors[0]:.0f} to {resistors[-1]:.0f} ohm, "
          f"C1 {first[0] * 1e12:.0f} to {first[-1] * 1e12:.0f} pF, "

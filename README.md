@@ -50,12 +50,12 @@ The script prints each tank branch's cuts, squares and series resistance from th
 
 The gate paths are printed too, without the 1 ohm rule, since they carry only the gates' charge: the NMOS pair's gates 1.10 ohm of wiring and 0.83 ohm of poly contacts (Q 564 with their 56 fF), the PMOS gates' coupling path 0.70 and 0.31 ohm (Q 404 with 150 fF). The tank Q that the branches leave with the inductor's Q of 10 is 9.43, most of the loss being the varactor fingers' own gate poly and contacts. The straps carry 1.36 mA/um at the largest circulating current of 19 mA rms, against the kit's 16 mA/um for TopMetal2 at 105 C.
 
-`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS on the work tree at commit "VCO core redrawn about a mirror axis" and again in the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 765 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 2 pF.
+`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS on the work tree at commit "VCO core redrawn about a mirror axis" and again in the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 765 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 3 pF. The first two rows below are from `signoff sim signoff/vco_core.toml vco_band --corner tt,slow,fast` on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough"; with 2 pF they read 2.57, 2.39 and 2.80%.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_covers | 2% min | 2.57 | 2.39 | 2.80 | extracted, merged, redrawn core |
-| f at the window's ends, MHz | | 2533.3, 2695.5 | 2537.8, 2664.2 | 2527.1, 2729.2 | the same run |
+| band_covers | 2% min | 2.56 | 2.39 | 2.80 | extracted, merged, redrawn core |
+| f at the window's ends, MHz | | 2533.3, 2695.5 | 2537.9, 2664.2 | 2527.1, 2729.3 | the same run |
 | band_covers, first drawn core | 2% min | 2.43 | 2.23 | 2.83 | clean-clone CI at commit "Tank noise back at 5 ps samples" |
 
 The band moved up by about 0.3% with the redraw, well inside the window, so the fixed capacitor stays at 1.30 pF. Each tank node carries 153.6 fF of extracted wiring (the merged netlist of `make extract` at commit "VCO core redrawn about a mirror axis"), against 150 fF on the first drawn core and the 60 fF that the architecture's section "The drawn core" allows: 64 fF to vss (substrate, the rails and the rings under the tank stacks), 56 fF to tail (the PMOS pair's source stripes beside its drain stripes, and its well), 14.2 fF to the other tank node and 13 fF to the gates. The first cut of the redraw, on the work tree before that commit, had 200.8 and 176.4 fF (Magic's netlist), with 47.9 fF between the tank nodes across the axis, and `doc/failures.md` tells what changed. The 60 fF budget stays on the pending list (tank_wiring). The schematic holds only devices, so the estimate of this wiring sits in the VCO block bench, which the sizing search runs: 139.4 fF from each tank node to ground and 14.2 fF between them. About 3 of the 4% by which the first drawn core ran below the schematic came from the schematic's multi-finger devices, not from the wiring: written with ng, PSP models the fingers as one device with shared diffusions, and the same schematic with its fingers written as m copies read f_lo 2563.3 MHz at tt against 2643.8 MHz (`signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`, the m form in a scratch copy of the project whose `ip/vco_core.sp` was rewritten for the run and not committed). The planted layout fault (one band capacitor drawn at half its area) is a mismatch that `signoff extract` refuses in `make extract`, the step that writes the merged netlist, so the fault is caught by that step. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
@@ -64,39 +64,39 @@ The band moved up by about 0.3% with the redraw, well inside the window, so the 
 
 ### Whole loop
 
-The figures below are from `signoff run signoff/meteor_lock.toml` in the clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset" with an empty HOME (2026-12-25), and the same `signoff sim` runs on the work tree at commit "Detector flip-flops arm through a reset" read the same. Every bench ran with the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, and the loop and supply benches with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The sign-off ended in SIGNOFF OPEN with 14 of 25 items met, and every failure is on the pending list with its reason. The phase-noise figure is the VCO block bench's, named below.
+The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the loop and supply benches on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" (loop at tt with its five samples, at slow with the three reference phases, at fast; supply at each corner). Every run used the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The replica amplifier's row and the bias and divider start-up rows are from the clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset", whose benches this change does not touch; vco_startup is from `signoff sim signoff/meteor_lock.toml vco_start` at each corner on the same work tree. The phase-noise figure is the VCO block bench's, named below.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | locks_typical, locks | 1 | 1 | 1 | 1 | met |
-| locked_frequency | 2598.7 to 2601.3 MHz | 2600.071 | 2600.034 | 2600.003 | met |
-| lock_time | 200 ns max | 101.5 | 78.9 | 66.7 | met |
-| vctrl_ripple | 3 mV max | 1.60 | 2.65 | 1.75 | met |
-| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 2.40, 2.05, 2.52, 3.37, 1.44 | | | not met on sample 4 |
+| locked_frequency | 2598.7 to 2601.3 MHz | 2600.069 | 2600.055 | 2600.003 | met |
+| lock_time | 200 ns max | 101.2 | 147.4 | 66.7 | met |
+| vctrl_ripple | 3 mV max | 1.10 | 1.74 | 1.20 | met |
+| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.65, 1.40, 1.82, 2.20, 0.98 | | | met |
 | locks_ref_phase (slow, ref from 100, 350, 600 ps) | 1 | | 1, 1, 1 | | met |
-| lock_time_ref_phase | 200 ns max | | 176.8, 120.0, 154.4 | | met |
-| locked_frequency_ref_phase | 2598.7 to 2601.3 MHz | | 2600.063, 2600.047, 2600.057 | | met |
-| vctrl_ripple_ref_phase | 3 mV max | | 2.56, 2.61, 2.57 | | met |
-| supply_pushing | 0.2% max | 0.209 | 0.252 | 0.163 | open |
+| lock_time_ref_phase | 200 ns max | | 140.4, 170.2, 176.8 | | met |
+| locked_frequency_ref_phase | 2598.7 to 2601.3 MHz | | 2600.051, 2600.060, 2600.068 | | met |
+| vctrl_ripple_ref_phase | 3 mV max | | 1.75, 1.73, 1.76 | | met |
+| supply_pushing | 0.2% max | 0.211 | 0.265 | 0.164 | open |
 | power (tt only) | 8 mW max | 5.64 | | | met |
 | replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met |
 | bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met |
-| vco_startup | 30 ns max | 12.5 | 22.0 | 9.8 | met |
+| vco_startup | 30 ns max | 12.5 | 22.1 | 9.9 | met |
 | divider_startup | 20 ns max | 1.8 | 3.1 | 1.0 | met |
 | phase_noise | -110 dBc/Hz max | -100.2 | | | not met by the VCO; model not built |
 | phase_margin, model_agreement | | | | | model not built |
 
-The mismatch samples lock in 54.6 to 96.5 ns. Sample 4 reads 3.37 mV over the last 40 ns and stands on the pending list. Its loop sits at the edge of the detector's dead zone with one partial up pulse a cycle, and its ripple grew from 2.75 mV over the 40 ns that end at 220 ns. The detector's new devices change the order of the mismatch draws, so every sample is a new draw of the whole IP, and the detector before this one read 1.41, 1.94, 2.78, 2.16 and 2.63 mV on its own draws.
+The mismatch samples lock in 73.7 to 113.5 ns at 2599.80 to 2600.09 MHz. Near lock the loop sits inside the detector's dead zone, where the in-phase pulses reach only part of the supply and move no pump current. Their swings on up and upb differ, so the switch gates and their dummies couple a few fC onto vctrl each cycle without cancelling, and that sets the ripple on the samples. With the drawn C2 at 2 pF one sample read 3.37 mV; at 3 pF the worst reads 2.20 mV (`doc/failures.md`). The feedthrough goes only when the in-phase pulses reach the rails (pfd_in_phase_pulse on the pending list).
 
-The lock time depends on where ref stands when en rises, which no chip sets, so the single figure at each corner holds for the loop bench's own start only (a ref edge 31 ps before en's 50% point). Hold falls at an instant set by the start chain, and the detector's release is not yet timed against ref. Over twelve starts of ref spread across the period at slow (a ref edge 31, 84, 131, 180, 276, 373, 400, 469, 565, 650, 661 and 757 ps before en's 50% point, `signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0 --at ref_delay_ps=N` in copies of the work tree at commit "Detector flip-flops arm through a reset"), the loop locked in 78.9, 178.6, 176.8, 167.8, 157.6, 155.3, 154.4, 144.2, 130.9, 120.0, 117.7 and 84.6 ns, with 2.56 to 2.65 mV of ripple and 2600.03 to 2600.07 MHz. The long ways in slip cycles for about 100 ns, and they settle with vctrl up to 23 mV higher for the same frequency. With typical transistors at 1.08 V and -40 C the loop locked in 122.2 and 107.0 ns with 2.83 mV at the 31 and 131 ps starts (the same runs with `--corner tt --at vdd=1.08 --at temp=-40`). The row's limit of 200 ns is the figure to design against.
+The lock time depends on where ref stands when en rises, which no chip sets, and the detector's release is not yet timed against ref. At slow, over twelve starts of ref spread across the period (a ref edge 31, 84, 131, 180, 276, 373, 400, 469, 565, 650, 661 and 757 ps before en's 50% point, `signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0 --at ref_delay_ps=N`), the loop locked in 147.4, 144.9, 140.4, 129.2, 106.6, 82.1, 176.8, 174.9, 172.3, 170.2, 169.9 and 149.0 ns, with 1.73 to 1.81 mV of ripple and 2600.03 to 2600.07 MHz. The long ways in slip cycles after the release and settle with vctrl up to 23 mV higher for the same frequency. With typical transistors at 1.08 V and -40 C the loop locked in 123.4 and 114.4 ns with 1.92 and 1.91 mV at the 31 and 131 ps starts (the same runs with `--corner tt --at vdd=1.08 --at temp=-40`). The row's limit of 200 ns is the figure to design against.
 
-Each detector flip-flop arms whenever its input is low, through a reset too, and the reset clears the armed node only while that input is still high. An edge is therefore lost only when it comes within about 250 ps of the later edge of a pair at slow and with slow transistors at 1.08 V and 105 C, and within about 150 ps at tt. Both are under half the 769 ps period, so one order of every pair holds at any phase. These limits come from scratch decks outside the project, not committed: the pfd and pump deck's close-edge case with the moved fb edge swept from 150 to 350 ps, detector and pump as schematics. Before this change the slow corner lost any edge within about 550 ps, and with ref started at 100 ps the loop held a false point with 189.6 mV of ripple (`doc/failures.md`). Near lock the detector still has a dead zone, because its in-phase pulses do not reach the switch thresholds at slow (pending as pfd_in_phase_pulse).
+Each detector flip-flop arms whenever its input is low, through a reset too, and the reset clears the armed node only while that input is still high. An edge is therefore lost only when it comes within about 250 ps of the later edge of a pair at slow and with slow transistors at 1.08 V and 105 C, and within about 150 ps at tt. Both are under half the 769 ps period, so one order of every pair holds at any phase. These limits come from scratch decks outside the project, not committed: the pfd and pump deck's close-edge case with the moved fb edge swept from 150 to 350 ps, detector and pump as schematics.
 
-The phase-noise row is not met by the present VCO. The VCO block bench (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core, on the work tree at commit "Loop bench at slow with the reference started at 100, 350 and 600 ps") estimates -100.2 dBc/Hz at 1 MHz from `.noise` of the tank and core, 10 dB above the row. Almost all of it is the varactor gates' noise through Kvco, with the tank and core at -119.8 dBc/Hz. The phase-domain model that the row names is not built yet.
+The phase-noise row is not met by the present VCO. The VCO block bench (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core, on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough", the same as with 2 pF) estimates -100.2 dBc/Hz at 1 MHz from `.noise` of the tank and core, 10 dB above the row. Almost all of it is the varactor gates' noise through Kvco, with the tank and core at -119.8 dBc/Hz. The phase-domain model that the row names is not built yet.
 
-The loop filter is 450 ohm, 90 pF and 2 pF drawn, from the loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`), which gives it 57.0, 56.9 and 55.5 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core). A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. In the loop runs above hold falls 30.3, 39.6 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.465 V, and the loop settles at 0.380, 0.337 and 0.380 V.
+The loop filter is 450 ohm, 90 pF and 3 pF drawn. The loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`) gives it 55.2, 54.8 and 53.8 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), and 44.4 to 49.9 dB from the varactor node to vctrl at 5.2 GHz. The architecture's plan had 2 pF. A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. In the loop runs above hold falls 30.3, 39.3 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.465 V, and the loop settles at 0.379, 0.350 and 0.378 V.
 
-The supply pushing peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge, and the filter's crossover of about 14 MHz is slow to pull it back. The supply square starts at 170 ns. The planted cp_amp fault was caught in the same CI run.
+The supply pushing peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge, and the filter's crossover of about 14 MHz is slow to pull it back. The supply square starts at 170 ns.
 
 ### Reference and feedback paths
 
@@ -108,7 +108,7 @@ A supply step moves the delay of the feedback path (div_buf, div2) far more than
 | the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
 | tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
 
-The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.209, 0.252 and 0.163% with the present filter on the redrawn core (the runs above).
+The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.211, 0.265 and 0.164% with the present filter on the redrawn core (the runs above).
 
 ### Crossing runs
 
@@ -148,52 +148,11 @@ One bench at one corner while designing:
 
 ### Extracted core and run time
 
-Magic writes the drawn core as one device per finger, 325 MOS fingers where the schematic has 14 devices, and a whole-IP run spends most of its time in them. `make extract` therefore writes Magic's netlist with `signoff extract` and then merges each set of parallel fingers (same model, gate, bulk, length, width and pair of diffusion nets, either orientation) into one device with `python3 -m meteor.fingers`. Both configurations name the merged netlist with `extracted`, so the sign-off matches it against the schematic and checks its capacitance against Magic's. The merged device is one finger with m set to the count, not w and ng summed, because PSP models ng fingers as one device with shared diffusions: written with ng, the merged core ran 2.5% above Magic's netlist on vco_band. Magic also puts a shared diffusion's whole area on one finger and writes as=0 on the others, which makes the kit's model recompute their junctions, so the script spreads each net's diffusion area and perimeter over its fingers in proportion to width. Every capacitor and resistor is kept. `-D merged=` on either configuration simulates Magic's own netlist instead.
+Magic writes the drawn core as one device per finger, 325 MOS fingers where the schematic has 14 devices, and a whole-IP run spends most of its time in them. `make extract` therefore writes Magic's netlist with `signoff extract` and then merges each set of parallel fingers (same model, gate, bulk, length, width and pair of diffusion nets, either orientation) into one finger with m set to the count (`python3 -m meteor.fingers`), not w and ng summed, because PSP models ng fingers as one device with shared diffusions. Magic puts a shared diffusion's whole area on one finger and writes as=0 on the others, so the script spreads each net's diffusion area and perimeter over its fingers in proportion to width. Every capacitor and resistor is kept. Both configurations name the merged netlist with `extracted`, so the sign-off matches it against the schematic and checks its capacitance against Magic's, and `-D merged=` simulates Magic's own netlist instead. The merge moved the loop's lock time at tt by 0.01 ns and its ripple by 0.03 mV against Magic's netlist with the diffusion spread, and roughly halves a whole-IP run.
 
-The loop bench at tt with each netlist of the same layout, with the deck cut to 160 ns while that length was tried (`signoff sim signoff/meteor_lock.toml loop --corner tt --samples 0` on the work tree after commit "Merged extraction of the VCO core", beside other runs; the reltol run is the same deck run by ngspice with both reltol options at 1e-3):
+The loop and supply decks run trapezoidal integration with the step capped at 2 ps and tank noise samples every 20 ps, which read within 0.06 ns, 0.0002% and 0.1 mV of runs with a 0.5 or 1 ps cap at tt. The loop bench runs 300 ns and saves only the measured nodes, because the ripple rows read the last 40 ns and the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there. The runs behind these choices are in `doc/failures.md`. The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, without which the operating point of the whole IP with the extracted core did not converge at slow.
 
-| Netlist | lock_ns | f_avg_mhz | vctrl_ripple_mv | CPU-minutes |
-|---|---|---|---|---|
-| Magic's, one device per finger | 81.60 | 2600.121 | 3.19 | 34.3 |
-| Magic's, fingers kept, diffusion spread (`--spread-only`) | 87.04 | 2600.141 | 3.65 | 37.7 |
-| merged | 87.05 | 2600.140 | 3.62 | 15.9 |
-| merged, reltol 1e-3 | 87.07 | 2600.137 | 3.73 | 15.5 |
-
-The merge itself moves lock_ns by 0.01 ns, f_avg_mhz by 0.0001% and the ripple by 0.03 mV, against the spread netlist with every finger kept. Magic's netlist as written differs by 5.4 ns and 0.43 mV, and the difference is its as=0 fingers: the 107 varactor fingers that carry as=0 get junctions recomputed by the kit's model, about 0.25 pF more on the varactor node than the layout has. On vco_band the merged core reads 1.2 MHz above Magic's netlist at the window's ends. A looser reltol of 1e-3 gave 146,185 time points against 146,150, so the tolerance does not set the step and stays at 1e-4. The step was set by the tank noise source, whose new sample every 5 ps was a breakpoint (1.1 ps on average).
-
-The tank noise now draws a sample every 20 ps at the same density (flat to 0.04 dB at 2.6 GHz), and the loop and supply decks run trapezoidal integration with the step capped at 2 ps. With 20 ps samples and gear's own step choice (2.6 ps on average) the tank ran about 0.1% slow, which moved the divider's start at slow by one tank period, so that the detector's release missed a ref edge, and the lock time from 78 to 153 ns. The choice rests on these runs of the sign-off's decks as they stood at commit "Layout script: unused helpers" (the GDS of "VCO core redrawn about a mirror axis"), copied and run by ngspice with only the noise interval, the method and the step cap changed (merged extracted core; 250 ns loop runs and 260 ns supply runs; tt unless named; CPU-minutes by ngspice's count, with other runs sharing the cores):
-
-| Noise samples, method, step cap | Points (loop, tt) | CPU-minutes | lock_ns tt / slow | f_avg_mhz tt | vctrl_ripple_mv tt / slow | settled vctrl tt, V | push_pct tt / slow |
-|---|---|---|---|---|---|---|---|
-| 5 ps, gear, 0.5 ps (reference, loop bench) | 506,414 | 56 | 101.04 / | 2600.0899 | 1.75 / | 0.3795 | |
-| 5 ps, trap, 1 ps (reference, loop bench) | 268,464 | 32 | 101.08 / | 2600.0877 | 1.72 / | 0.3796 | |
-| 5 ps, gear, 0.5 ps (reference, supply bench) | 552,654 (supply) | 56 | | | | | 0.2089 / |
-| 20 ps, trap, 1 ps (reference, supply bench) | 296,268 (supply) | 29 | | | | | 0.2090 / |
-| 5 ps, gear, 5 ps (the sign-off until now) | 228,572 | 25 | 101.15 / 78.45 | 2600.0902 | 1.70 / 2.63 | 0.3791 | 0.2087 / 0.2504 |
-| 20 ps, gear, 5 ps | 97,210 | 10.5 | 100.27 / 153.14 | 2600.0929 | 1.70 / 3.04 | 0.3836 | |
-| 20 ps, gear, 1 ps (slow) | 280,924 (slow) | 28 | / 78.79 | | / 2.62 | | |
-| 20 ps, trap, 5 ps | 82,188 | 10 | 100.73 / 80.00 | 2600.1045 | 1.73 / 2.65 | 0.3821 | 0.2264 / 0.2707 |
-| 20 ps, gear, 2 ps | 138,292 | 15.5 | 100.79 / 80.33 | 2600.0840 | 1.64 / 2.61 | 0.3815 | 0.2096 / 0.2548 |
-| 20 ps, trap, 2 ps (the sign-off now) | 138,292 | 14 | 101.02 / 78.95 | 2600.0844 | 1.66 / 2.63 | 0.3802 | 0.2085 / 0.2541 |
-
-Two rows come from sign-off runs rather than scratch copies: "the sign-off until now" is the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core" (its points from the loop run at tt of the README's redrawn-core table), and the push_pct of "20 ps, trap, 5 ps" is `signoff run signoff/meteor_lock.toml` on the work tree after commit "Layout script: unused helpers" with that setting, whose loop figures equal the scratch runs'. A second noise seed moved the lock time by under 0.2 ns, so the draw does not decide these runs; the step does. Trap with the 2 ps cap reads within 0.06 ns, 0.0002%, 0.1 mV and 0.7 mV of the two loop references at tt and reads push_pct 0.2085% against the supply references' 0.2089 and 0.2090%, where trap without the cap read the pushing peak 8% high. `doc/failures.md` has the runs and the release at slow.
-
-The loop bench runs 300 ns with a 2 ps maximum step and saves only the measured nodes. A 160 ns run was tried and missed the ripple rows at every corner (3.6 mV at tt, 6.4 mV at slow and up to 9.2 mV on the samples), because the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. A 250 ns run with the present step settings (clean-clone `.ci/run` at commit "README: the step settings tried", 30.6 minutes) read 3.017 mV on mismatch sample 3 against the 3 mV row, with the ripple of each reference cycle still falling from 2.84 to 2.64 mV over its last 40 ns; carried to 300 ns the same deck read 2.78 mV, so the run now ends at 300 ns (`doc/failures.md`). The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz, which the slow corner first does over the 40 ns that end at 160 ns. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there.
-
-CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `signoff sim` (several runs shared the cores, which adds up to about a fifth). Before is commit "Loop calculation names the first filter and the filter as drawn". After is the merged netlist on the work tree while the shorter lengths were tried (160 ns loop, square at 120 ns), and the 250 ns loop figure is `signoff sim signoff/meteor_lock.toml loop` at every corner and sample, eight runs at once:
-
-| Bench | Before: Magic's netlist | After: merged netlist |
-|---|---|---|
-| loop | about 56 (250 ns) | 15.9 (160 ns), 30.2 (250 ns, eight runs at once) |
-| supply | 66.9 (square at 200 ns, 300 ns) | 21.7 (square at 120 ns, 210 ns) |
-| vco_start | 12.8 | 3.9 |
-| bias_start | 3.2 | 3.2 |
-| div_start | 0.2 | 0.2 |
-| cp_stability | 0.05 | 0.04 |
-
-The whole `.ci/run` on a clean clone with an empty HOME took 58.5 minutes of wall time on 8 cores at commit "README and pending: the loop's figures with the detector that arms through its reset", with nothing else running beside it, and it passed (pytest 139 passed, meteor_lock SIGNOFF OPEN with 14 of 25 items met, vco_core SIGNOFF PASS). That is past the 45 minutes that the plan holds. Its fourteen whole-IP runs (the eleven before and the three reference phases at slow) took 366 CPU-minutes by ngspice's own count, 24.7 to 27.7 each, in two waves on 8 cores, so the three added runs fit in the second wave and the wall time is set by the time of one run. The same 300 ns loop run at tt, with the same 164,030 time points, took 18.8 CPU-minutes in the clean-clone run at commit "Loop bench carried to 300 ns" (37.3 minutes in all) and 27.6 here, and the cause of that difference has not been found. The three agreement runs and the fractional run that come next would make 18 whole-IP runs, a third wave on 8 cores.
-
-The operating point of the whole IP with the extracted core did not converge at slow (timestep too small after gmin and source stepping). The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, which passes about 1 pA and lets it converge.
+The clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset" took 58.5 minutes on 8 cores, past the 45 minutes that the plan holds (ci_time on the pending list). Its fourteen whole-IP runs, eight at a time, took 24.7 to 27.7 CPU-minutes each by ngspice's count. The same decks run eight at a time on the same machine later that day took 15.4 to 16.9 CPU-minutes each in one batch and 18.9 to 20.1 in the next (the runs behind the whole-loop table), with the same 164,030 time points for a loop run, and sixteen at a time took about 31. So a run's CPU time follows the load on the machine, which does not report any time stolen by its host, and the CI time moves with it.
 
 ## Sizing search
 

@@ -219,6 +219,51 @@ The first run of the redrawn core through the kit's KLayout deck (`signoff run s
 
 The first gate paths ended each gate bar's Metal1 strap on one Via1 cut, 9 ohm, so the NMOS pair's gates read 10 ohm and the PMOS gates' coupling path 10.3 ohm. The NMOS pair's bars now lie under the stripes of their own net, which take a Via1 column at each crossing (1.1 ohm), and the PMOS pair's straps run 4 um past the row with 16 Via1 cuts (0.70 ohm). The gate paths carry only the gates' charge and are printed with their Q, not held to 1 ohm.
 
+## Extracted netlists, step settings and run lengths: the runs
+
+These runs set how the sign-off simulates the whole IP. They were run before the detector that arms through its reset and before the drawn C2 of 3 pF, so their figures are those of the circuit at the commits they name.
+
+The loop bench at tt with each netlist of the same layout, with the deck cut to 160 ns while that length was tried (`signoff sim signoff/meteor_lock.toml loop --corner tt --samples 0` on the work tree after commit "Merged extraction of the VCO core", beside other runs; the reltol run is the same deck run by ngspice with both reltol options at 1e-3):
+
+| Netlist | lock_ns | f_avg_mhz | vctrl_ripple_mv | CPU-minutes |
+|---|---|---|---|---|
+| Magic's, one device per finger | 81.60 | 2600.121 | 3.19 | 34.3 |
+| Magic's, fingers kept, diffusion spread (`--spread-only`) | 87.04 | 2600.141 | 3.65 | 37.7 |
+| merged | 87.05 | 2600.140 | 3.62 | 15.9 |
+| merged, reltol 1e-3 | 87.07 | 2600.137 | 3.73 | 15.5 |
+
+The merge itself moves lock_ns by 0.01 ns, f_avg_mhz by 0.0001% and the ripple by 0.03 mV, against the spread netlist with every finger kept. Magic's netlist as written differs by 5.4 ns and 0.43 mV, and the difference is its as=0 fingers: the 107 varactor fingers that carry as=0 get junctions recomputed by the kit's model, about 0.25 pF more on the varactor node than the layout has. On vco_band the merged core reads 1.2 MHz above Magic's netlist at the window's ends. A looser reltol of 1e-3 gave 146,185 time points against 146,150, so the tolerance does not set the step and stays at 1e-4. The step was set by the tank noise source, whose new sample every 5 ps was a breakpoint (1.1 ps on average).
+
+The tank noise now draws a sample every 20 ps at the same density (flat to 0.04 dB at 2.6 GHz), and the loop and supply decks run trapezoidal integration with the step capped at 2 ps. With 20 ps samples and gear's own step choice (2.6 ps on average) the tank ran about 0.1% slow, which moved the divider's start at slow by one tank period, so that the detector's release missed a ref edge, and the lock time from 78 to 153 ns. The choice rests on these runs of the sign-off's decks as they stood at commit "Layout script: unused helpers" (the GDS of "VCO core redrawn about a mirror axis"), copied and run by ngspice with only the noise interval, the method and the step cap changed (merged extracted core; 250 ns loop runs and 260 ns supply runs; tt unless named; CPU-minutes by ngspice's count, with other runs sharing the cores):
+
+| Noise samples, method, step cap | Points (loop, tt) | CPU-minutes | lock_ns tt / slow | f_avg_mhz tt | vctrl_ripple_mv tt / slow | settled vctrl tt, V | push_pct tt / slow |
+|---|---|---|---|---|---|---|---|
+| 5 ps, gear, 0.5 ps (reference, loop bench) | 506,414 | 56 | 101.04 / | 2600.0899 | 1.75 / | 0.3795 | |
+| 5 ps, trap, 1 ps (reference, loop bench) | 268,464 | 32 | 101.08 / | 2600.0877 | 1.72 / | 0.3796 | |
+| 5 ps, gear, 0.5 ps (reference, supply bench) | 552,654 (supply) | 56 | | | | | 0.2089 / |
+| 20 ps, trap, 1 ps (reference, supply bench) | 296,268 (supply) | 29 | | | | | 0.2090 / |
+| 5 ps, gear, 5 ps (the sign-off until now) | 228,572 | 25 | 101.15 / 78.45 | 2600.0902 | 1.70 / 2.63 | 0.3791 | 0.2087 / 0.2504 |
+| 20 ps, gear, 5 ps | 97,210 | 10.5 | 100.27 / 153.14 | 2600.0929 | 1.70 / 3.04 | 0.3836 | |
+| 20 ps, gear, 1 ps (slow) | 280,924 (slow) | 28 | / 78.79 | | / 2.62 | | |
+| 20 ps, trap, 5 ps | 82,188 | 10 | 100.73 / 80.00 | 2600.1045 | 1.73 / 2.65 | 0.3821 | 0.2264 / 0.2707 |
+| 20 ps, gear, 2 ps | 138,292 | 15.5 | 100.79 / 80.33 | 2600.0840 | 1.64 / 2.61 | 0.3815 | 0.2096 / 0.2548 |
+| 20 ps, trap, 2 ps (the sign-off now) | 138,292 | 14 | 101.02 / 78.95 | 2600.0844 | 1.66 / 2.63 | 0.3802 | 0.2085 / 0.2541 |
+
+Two rows come from sign-off runs rather than scratch copies: "the sign-off until now" is the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core" (its points from the loop run at tt of the README's redrawn-core table), and the push_pct of "20 ps, trap, 5 ps" is `signoff run signoff/meteor_lock.toml` on the work tree after commit "Layout script: unused helpers" with that setting, whose loop figures equal the scratch runs'. A second noise seed moved the lock time by under 0.2 ns, so the draw does not decide these runs; the step does. Trap with the 2 ps cap reads within 0.06 ns, 0.0002%, 0.1 mV and 0.7 mV of the two loop references at tt and reads push_pct 0.2085% against the supply references' 0.2089 and 0.2090%, where trap without the cap read the pushing peak 8% high. `doc/failures.md` has the runs and the release at slow.
+
+The loop bench runs 300 ns with a 2 ps maximum step and saves only the measured nodes. A 160 ns run was tried and missed the ripple rows at every corner (3.6 mV at tt, 6.4 mV at slow and up to 9.2 mV on the samples), because the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. A 250 ns run with the present step settings (clean-clone `.ci/run` at commit "README: the step settings tried", 30.6 minutes) read 3.017 mV on mismatch sample 3 against the 3 mV row, with the ripple of each reference cycle still falling from 2.84 to 2.64 mV over its last 40 ns; carried to 300 ns the same deck read 2.78 mV, so the run now ends at 300 ns (`doc/failures.md`). The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz, which the slow corner first does over the 40 ns that end at 160 ns. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there.
+
+CPU-minutes of each bench at tt, one run, measured with `/usr/bin/time` around `signoff sim` (several runs shared the cores, which adds up to about a fifth). Before is commit "Loop calculation names the first filter and the filter as drawn". After is the merged netlist on the work tree while the shorter lengths were tried (160 ns loop, square at 120 ns), and the 250 ns loop figure is `signoff sim signoff/meteor_lock.toml loop` at every corner and sample, eight runs at once:
+
+| Bench | Before: Magic's netlist | After: merged netlist |
+|---|---|---|
+| loop | about 56 (250 ns) | 15.9 (160 ns), 30.2 (250 ns, eight runs at once) |
+| supply | 66.9 (square at 200 ns, 300 ns) | 21.7 (square at 120 ns, 210 ns) |
+| vco_start | 12.8 | 3.9 |
+| bias_start | 3.2 | 3.2 |
+| div_start | 0.2 | 0.2 |
+| cp_stability | 0.05 | 0.04 |
+
 ## Mismatch sample 3 at 250 ns
 
 The clean-clone `.ci/run` at commit "README: the step settings tried" (trap, 20 ps noise samples, 2 ps cap, loop run of 250 ns) took 30.6 minutes, and meteor_lock ended SIGNOFF FAIL on one row: vctrl_ripple_mismatch read 3.017 mV on sample 3 against 3 mV. The same sample read 2.98 mV with 5 ps samples and gear, and 2.83 mV with trap and no cap, so the row sat within the spread of the step settings. Its control node in that run was still settling. Over windows of eight reference cycles the ripple of each cycle fell from 5.8 mV at 130 ns to 2.84 mV at 210 ns and 2.64 mV at 247 ns, while the mean rose by only 0.15 mV over the last 40 ns: the static phase offset that sets each cycle's pump pulses relaxes for well over 100 ns after the lock at 85 ns. The same deck carried to 300 ns read 2.78 mV on sample 3 and 2.63 mV on sample 5 (2.77 mV at 250 ns), at 17.8 CPU-minutes a run. The loop bench now runs 300 ns. The slow relaxation itself is the loop's, not the bench's: the architecture's section "Benches and the CPU budget" expects every corner settled by 100 ns.
@@ -233,4 +278,23 @@ A faster version (8 um reset pull-ups, stronger q inverters, the output window g
 
 ## Mismatch sample 4 with the repaired detector
 
-The clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset" read 2.40, 2.05, 2.52, 3.37 and 1.44 mV of vctrl ripple on the five samples at tt, so vctrl_ripple_mismatch, met before, misses on sample 4. The detector's added devices change the order of the mismatch draws, so each sample is a new draw of the whole IP, not the old sample with a new detector. On sample 4 the loop sits at the edge of the detector's dead zone and gives one partial up pulse a cycle (a 2.3 mV step and a 1.0 mV dip), and the ripple of the 40 ns windows grows from 2.75 mV at 220 ns to 3.37 mV at 300 ns. Two narrower output windows (rw with a 1.2 or 1.5 um PMOS, which take the in-phase swing at tt from 0.35 V to 0.24 and 0.13 V) were run on the same draws, but sixteen whole-IP runs at once on 8 cores ran past the bench's 60-minute limit and gave no figure. Not fixed yet. The row stands on the pending list.
+The clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset" read 2.40, 2.05, 2.52, 3.37 and 1.44 mV of vctrl ripple on the five samples at tt, so vctrl_ripple_mismatch, met before, missed on sample 4. The detector's added devices change the order of the mismatch draws, so each sample is a new draw of the whole IP, not the old sample with a new detector.
+
+A copy of that run's sample 4 deck with the detector and pump nodes saved from 280 to 300 ns (run by ngspice, not committed) shows the cause. Near lock the loop sits inside the detector's dead zone. Each cycle up rises to 0.68 V while upb falls only to 0.88 V, and dn rises to 0.27 V while dnb falls to 1.05 V. The up switch's source node stays at 1.2 V, so these pulses move no pump current, but the dummy beside each switch is driven by the line with the larger swing, so their gate charges do not cancel. vctrl takes a 2.2 mV spike and a 1.1 mV dip each cycle, and no net charge. Inside the dead zone nothing holds the phase, so it drifts (sample 4 reads 2599.80 MHz over its last 40 ns), and the spike grew as it drifted, from 2.75 mV over the 40 ns that end at 220 ns to 3.37 mV at 300 ns. The ripple budget of the architecture's section on the loop filter allows 0.3 mV for this feedthrough, on the premise of full-swing complementary pulses.
+
+Copies of the same sample 4 deck, with one size changed and the draws unchanged, carried to 300 ns (ripple over the 40 ns windows that end at 220, 260 and 300 ns):
+
+| Change | mV at 220 / 260 / 300 ns |
+|---|---|
+| none (the sign-off run) | 2.75 / - / 3.37 |
+| drawn C2 3 pF | 1.87 / 1.95 / 2.20 |
+| drawn C2 4 pF | 1.72 / 1.79 / 1.79 |
+| output window inverter 1.2 um / 0.6 um (narrower in-phase pulses), C2 2 pF | 1.82 / 1.96 / 2.35 |
+
+Sample 3 read 1.82 mV with 3 pF against 2.52 mV. The narrower window takes the in-phase pulses further from the rails, which the detector's budget asks them to reach, so it was not taken. The drawn C2 is now 3 pF. The loop calculation gives it 55.2, 54.8 and 53.8 deg at tt, slow and fast against 57.0, 56.9 and 55.5 deg with 2 pF, and 49.7 deg at the lowest over Icp within 15% and Kvco 400 to 800 MHz/V against 52.2. 4 pF would have cost about 2 deg more. The feedthrough itself goes only when the in-phase pulses reach both rails (pfd_in_phase_pulse on the pending list).
+
+With 3 pF the five samples read 1.65, 1.40, 1.82, 2.20 and 0.98 mV (`signoff sim signoff/meteor_lock.toml loop --corner tt --samples 5 --at ref_delay_ps=200`). The slow corner's own start now takes the long way in: the first pump pulses after the release go down instead of up, the loop slips cycles with a 20 ns period and locks at 147.4 ns against 78.9 ns with 2 pF, with 1.74 mV of ripple against 2.65. That is the release that is not timed against ref (release_race on the pending list): over the same twelve starts of ref across the period the loop locks in 82.1 to 176.8 ns with 3 pF and in 78.9 to 178.6 ns with 2 pF, only at different starts, and with 1.73 to 1.81 mV of ripple against 2.56 to 2.65 mV.
+
+## VCO start bench on the first filter
+
+The VCO start bench still held its control node through the first filter's 1 kohm and 0.3 pF after the loop filter became 450 ohm and 2 pF drawn. It now holds it through 450 ohm and the drawn 3 pF, and reads start-up in 12.5, 22.1 and 9.9 ns at tt, slow and fast (`signoff sim signoff/meteor_lock.toml vco_start`), against 12.5, 22.0 and 9.8 ns before.
