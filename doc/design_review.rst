@@ -175,7 +175,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - 20
      - The long runs exceed the 30-minute CI aim once the drawn core, the agreement runs and the faults are added.
      - erodes the CI aim
-     - With the precharge every corner locks well inside the budget, so the loop runs 250 ns, and the supply square now starts at 170 ns in a 260 ns run. The extracted core is simulated with its parallel fingers merged (D1), which halves a whole-IP run. CI took 60 minutes on 8 cores, and the aim is not met.
+     - With the precharge every corner locks inside the budget; the loop runs 300 ns for its ripple windows, and the supply square now starts at 170 ns in a 260 ns run. The extracted core is simulated with its parallel fingers merged (D1), which halves a whole-IP run. CI took 58.5 and then 34.8 minutes on 8 cores with the same runs, as the machine's load changed, and the 30-minute aim is not met.
      - signoff's time per bench, recorded in the README
 
 Review of the drawn-core landing

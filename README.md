@@ -64,7 +64,7 @@ The band moved up by about 0.3% with the redraw, well inside the window, so the 
 
 ### Whole loop
 
-The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the loop and supply benches on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" (loop at tt with its five samples, at slow with the three reference phases, at fast; supply at each corner). Every run used the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The replica amplifier's row and the bias and divider start-up rows are from the clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset", whose benches this change does not touch; vco_startup is from `signoff sim signoff/meteor_lock.toml vco_start` at each corner on the same work tree. The phase-noise figure is the VCO block bench's, named below.
+The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the loop and supply benches on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" (loop at tt with its five samples, at slow with the three reference phases, at fast; supply at each corner). The clean-clone `.ci/run` at the same commit read the same figures for every row below. Every run used the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The replica amplifier's row and the bias and divider start-up rows are from the clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset", whose benches this change does not touch; vco_startup is from `signoff sim signoff/meteor_lock.toml vco_start` at each corner on the same work tree. The phase-noise figure is the VCO block bench's, named below.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -152,7 +152,7 @@ Magic writes the drawn core as one device per finger, 325 MOS fingers where the 
 
 The loop and supply decks run trapezoidal integration with the step capped at 2 ps and tank noise samples every 20 ps, which read within 0.06 ns, 0.0002% and 0.1 mV of runs with a 0.5 or 1 ps cap at tt. The loop bench runs 300 ns and saves only the measured nodes, because the ripple rows read the last 40 ns and the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there. The runs behind these choices are in `doc/failures.md`. The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, without which the operating point of the whole IP with the extracted core did not converge at slow.
 
-The clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset" took 58.5 minutes on 8 cores, past the 45 minutes that the plan holds (ci_time on the pending list). Its fourteen whole-IP runs, eight at a time, took 24.7 to 27.7 CPU-minutes each by ngspice's count. The same decks run eight at a time on the same machine later that day took 15.4 to 16.9 CPU-minutes each in one batch and 18.9 to 20.1 in the next (the runs behind the whole-loop table), with the same 164,030 time points for a loop run, and sixteen at a time took about 31. So a run's CPU time follows the load on the machine, which does not report any time stolen by its host, and the CI time moves with it.
+The clean-clone `.ci/run` with an empty HOME at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" took 34.8 minutes on 8 cores, with nothing else running, and passed: pytest 139 passed, meteor_lock SIGNOFF OPEN with 15 of 25 items met and every failure on the pending list, vco_core SIGNOFF PASS. Its fourteen whole-IP runs, eight at a time, took 13.6 to 17.1 CPU-minutes each by ngspice's count. The same fourteen runs took 24.7 to 27.7 CPU-minutes each, and the whole `.ci/run` 58.5 minutes, at commit "README and pending: the loop's figures with the detector that arms through its reset" earlier the same day, with the same number of time points, and sixteen runs at a time took about 31 each. So a run's CPU time follows the load on the machine, which does not report any time stolen by its host, and the CI time moves with it (ci_time on the pending list).
 
 ## Sizing search
 
