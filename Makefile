@@ -4,11 +4,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test pytest signoff loop bench block crossings layout extract search clean
+.PHONY: setup test pytest signoff loop bench block crossings layout extract search clean
 
 test: pytest signoff
 
-pytest:
+# the Python packages that the scripts, tests and plots import, into the Python that runs them
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib gdstk
+
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole, on the drawn core
@@ -20,7 +24,7 @@ bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches (VCO, pump, detector), e.g. make block BENCH=vco_block CORNER=fast
-block:
+block: setup
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
 
 # block benches at the crossings of process, supply, temperature and passives, into doc/crossings.md
@@ -32,7 +36,7 @@ loop: extract
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ref_delay_ps=200 | grep -E 'loop|lock|f_avg'
 
 # drawn VCO core into build/gds
-layout:
+layout: setup
 	$(PYTHON) layout/vco_core.py
 
 # Magic's netlist of the core, then one device per set of parallel fingers, which the

@@ -10,6 +10,7 @@ meteor-lock VCO band: frequency at both ends of the lock window for the corner's
 .include ../ip/div_buf.sp
 .include ../ip/div2.sp
 .include lib/lo_load.sp
+.include lib/ctrl_hold.sp
 
 * core and control side, wired as in the vco cell but without its wire-load estimates,
 * because the extracted core carries its own wiring
@@ -51,8 +52,7 @@ vpar_hi par_hi 0 {vhi}
 
 * control voltage through the loop filter's R1, with the drawn C2 on vctrl
 vsrc src 0 dc {vlo}
-rfilter src vctrl 450
-cfilter vctrl 0 3p
+xhold src vctrl 0 ctrl_hold
 
 * a differential kick, since each run starts from a balanced operating point
 ikick out_n out_p pwl(0 0 100p 0 120p 5m 140p 0)

@@ -23,6 +23,7 @@ meteor-lock VCO block: bypass landing, tuning curve, pushing, start-up margin, h
 .include ../ip/div2.sp
 .include lib/lo_load.sp
 .include lib/tank_noise.sp
+.include lib/ctrl_hold.sp
 
 * block under test
 xbias en ib_tail ib_var ib_cp ib_amp vdd_bias 0 bias
@@ -78,8 +79,7 @@ vband0 band0 0 {band0*vdd_run}
 
 * control voltage through the loop filter's R1, with the drawn C2 on vctrl
 vsrc src 0 dc {vmid}
-rfilter src vctrl 450
-cfilter vctrl 0 3p
+xhold src vctrl 0 ctrl_hold
 
 * a kick for runs B, which start from a balanced operating point
 ikick out_n out_p pwl(0 0 100p 0 120p 5m 140p 0)

@@ -9,6 +9,7 @@ meteor-lock VCO start-up: bias and core from en rising, with the loop's tank loa
 .include ../ip/div2.sp
 .include lib/lo_load.sp
 .include lib/tank_noise.sp
+.include lib/ctrl_hold.sp
 
 * blocks under test
 xbias en ib_tail ib_var ib_cp ib_amp vdd 0 bias
@@ -48,8 +49,7 @@ vpar_vdd par_vdd 0 {vdd}
 
 * control node held at ground through the loop filter's R1, with the drawn C2
 vctrl_src ctrl_src 0 0
-rfilter ctrl_src vctrl 450
-cfilter vctrl 0 3p
+xhold ctrl_src vctrl 0 ctrl_hold
 
 .option method=gear reltol=1e-4
 .control

@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 13
      - The 14 long runs are about 150 CPU-minutes, right at the 30-minute CI aim on 8 cores.
      - erodes the CI budget
-     - Only the measured nodes are saved. The loop bench's step count and CPU time at tt are recorded in the README.
+     - Only the measured nodes are saved. The loop bench's step count and CPU time at tt are recorded in ``doc/failures.md``.
      - signoff's time per bench; ``tran_points`` of ``loop``
    * - 14
      - A varactor gate bias made by a current into rppd carries thermal noise that moves the frequency with the whole Kvco, about -103 dBc/Hz at 1 MHz for 16 kohm, against the -110 dBc/Hz row. A tank and core ``.noise`` run never sees it.
@@ -176,7 +176,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
      - The long runs exceed the 30-minute CI aim once the drawn core, the agreement runs and the faults are added.
      - erodes the CI aim
      - With the precharge every corner locks inside the budget; the loop runs 300 ns for its ripple windows, and the supply square now starts at 170 ns in a 260 ns run. The extracted core is simulated with its parallel fingers merged (D1), which halves a whole-IP run. CI took 58.5 and then 34.8 minutes on 8 cores with the same runs, as the machine's load changed, and the 30-minute aim is not met.
-     - signoff's time per bench, recorded in the README
+     - signoff's time per bench and the CI time, recorded in ``doc/failures.md`` and the README
 
 Review of the drawn-core landing
 --------------------------------
@@ -196,7 +196,7 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
      - CI took 96 minutes (551 CPU-minutes) of the 120 that a landing may take. Magic writes one device per finger, 325 MOS fingers in the core where the schematic has 14 devices, and a loop run with that netlist cost about 50 CPU-minutes. The runs were also longer than the rows seemed to need.
      - blocks the model and fractional-N work
      - ``make extract`` writes Magic's netlist through ``signoff extract`` and merges each set of parallel fingers into one device (``python3 -m meteor.fingers``), and both configurations sign off on that netlist with ``extracted``. The merge writes one finger with m set to the count, because PSP's ng form models shared diffusions and ran the core 2.5% fast. Each net's diffusion area and perimeter are spread over its fingers by width, so no finger carries as=0. A 160 ns loop run misses the ripple rows while the loop still settles, so the loop runs 300 ns (a mismatch sample still settled at 250 ns), and the supply square moved to 170 and 220 ns in a 260 ns run. The tank noise now draws a sample every 20 ps and the two long benches run trapezoidal integration with a 2 ps step cap, which reads as runs capped at 0.5 and 1 ps with about 40% fewer points than the 5 ps noise samples gave. CI took 37.3 minutes, and 58.5 minutes with the detector's repair, whose fourteen runs took half as long again each for the same time points (cause not found).
-     - ``tests/test_fingers.py``; the CPU table, the flat against merged figures and the step-setting table in the README
+     - ``tests/test_fingers.py``; the CPU table, the flat against merged figures and the step-setting table in ``doc/failures.md``
    * - D2
      - The tank current runs on 1 um Metal3 trunks of about 190 squares (about 17 ohm) between the pairs and the inductor port, and the varactor gates take about 9 ohm more, which by hand halves the tank's Q. The extraction puts about 150 fF on each tank node, and the core is not mirror-symmetric.
      - the drawn core would not work as simulated
@@ -226,7 +226,7 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
      - The CPU budget did not add up at the measured rate of about 0.10 CPU-minutes per simulated ns, and the supply run was the longest of all.
      - misses the CI aim
      - The budget is written from measured CPU times, the longest benches are listed first, and a looser reltol and a coarser noise source were tried side by side. Neither was taken: reltol 1e-3 left the step count unchanged, and the noise source moved the slow corner's lock point.
-     - CI time and CPU-minutes per bench in the README
+     - CI time in the README; CPU-minutes per bench in ``doc/failures.md``
    * - 22
      - A short loop run let a corner that never locked pass the lock-time row, because the post script printed the run's length as the lock time, and a mismatch sample stuck at a rail passed the ripple row with a flat vctrl.
      - a row could read met at a corner that never locked

@@ -127,7 +127,7 @@ The band margin of every code at every crossing is in `doc/crossings.md`. On the
 
 ## Running it
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the sign-off command `signoff`. `signoff` is the project's sign-off and judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the sign-off command `signoff`. Every make target below first installs numpy, scipy, pytest, matplotlib and gdstk into that Python (`make setup`, `PYTHON=` to choose another). `signoff` is the project's sign-off and judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 Run the whole loop at the typical corner, printing lock time and frequency:
 
