@@ -125,8 +125,8 @@ The first landing was reviewed as a design review would, reading every netlist, 
    * - L5
      - Supply pushing is carried by the unequal reference and feedback paths, not by the VCO.
      - blocks supply pushing
-     - The reference edge now passes copies of the feedback path's stages (div_buf's second stage on its switched supply, and div2's three-high stack with its output inverter) behind a delay trim pair. The path delay bench reads 0.98, 1.88 and 1.30 ps of difference between the two delay changes for a 50 mV step at tt, slow and fast, where the first reference buffer read 10.9, 22.3 and 5.6 ps, and two tank periods per fb period through the step.
-     - the path delay bench (``make block BENCH=path_delay``) at every corner; ``supply`` at every corner, 0.206, 0.246 and 0.155% with the extracted core and the present filter (open; 0.188, 0.228 and 0.141% with the first filter)
+     - The reference edge now passes copies of the feedback path's stages (div_buf's second stage on its switched supply, and div2's three-high stack with its output inverter) behind a delay trim pair. The path delay bench reads 1.02, 2.18 and 1.30 ps of difference between the two delay changes for a 50 mV step at tt, slow and fast, where the first reference buffer read 10.9, 22.3 and 5.6 ps, and two tank periods per fb period through the step.
+     - the path delay bench (``make block BENCH=path_delay``) at every corner; ``supply`` at every corner, 0.211, 0.265 and 0.164% with the extracted core and the present filter (open; 0.188, 0.228 and 0.141% with the first filter)
    * - L6
      - The bias took 64 to 69 ns to settle, and its bench loaded the tail output with a tenth of the real mirror.
      - blocks bias and VCO start-up and lock time

@@ -64,7 +64,7 @@ The band moved up by about 0.3% with the redraw, well inside the window, so the 
 
 ### Whole loop
 
-The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the loop and supply benches on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" (loop at tt with its five samples, at slow with the three reference phases, at fast; supply at each corner). The clean-clone `.ci/run` at the same commit read the same figures for every row below. Every run used the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The replica amplifier's row and the bias and divider start-up rows are from the clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset", whose benches this change does not touch; vco_startup is from `signoff sim signoff/meteor_lock.toml vco_start` at each corner on the same work tree. The phase-noise figure is the VCO block bench's, named below.
+The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the loop and supply benches on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" (loop at tt with its five samples, at slow with the three reference phases, at fast; supply at each corner). The clean-clone `.ci/run` at that commit, and again at commit "Bench hold of the control node in one place; make installs its Python packages", read the same figures for every row below. Every run used the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The replica amplifier's row and the bias and divider start-up rows are from the clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset", whose benches this change does not touch; vco_startup is from `signoff sim signoff/meteor_lock.toml vco_start` at each corner on the same work tree. The phase-noise figure is the VCO block bench's, named below.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -100,11 +100,11 @@ The supply pushing peak is the VCO's own pushing, about 128 MHz/V at slow, which
 
 ### Reference and feedback paths
 
-A supply step moves the delay of the feedback path (div_buf, div2) far more than that of a two-inverter reference buffer, and the loop reads the difference as a phase step. The reference buffer therefore now carries copies of the feedback path's stages behind a delay trim pair. The path delay bench (`make block BENCH=path_delay CORNER=C`, schematic) drives the tank nodes with an ideal 884 mV sine and reads both delays at the corner's supply and 25 mV either side.
+A supply step moves the delay of the feedback path (div_buf, div2) far more than that of a two-inverter reference buffer, and the loop reads the difference as a phase step. The reference buffer therefore now carries copies of the feedback path's stages behind a delay trim pair. The path delay bench (`make block BENCH=path_delay CORNER=C`, schematic) drives the tank nodes with an ideal 884 mV sine and reads both delays at the corner's supply and 25 mV either side. The first and third rows below are from `signoff sim benches/blocks.toml path_delay --corner tt,slow,fast` on the work tree at commit "Bench hold of the control node in one place; make installs its Python packages", with the detector that arms through its reset (the table first read 0.98, 1.88 and 1.30 ps, on a tree before that detector); the second row is from the bench with the first reference buffer, when that buffer was replaced.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| difference of the two delay changes for 50 mV, ps (budget 3) | 0.98 | 1.88 | 1.30 |
+| difference of the two delay changes for 50 mV, ps (budget 3) | 1.02 | 2.18 | 1.30 |
 | the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
 | tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
 
@@ -152,13 +152,13 @@ Magic writes the drawn core as one device per finger, 325 MOS fingers where the 
 
 The loop and supply decks run trapezoidal integration with the step capped at 2 ps and tank noise samples every 20 ps, which read within 0.06 ns, 0.0002% and 0.1 mV of runs with a 0.5 or 1 ps cap at tt. The loop bench runs 300 ns and saves only the measured nodes, because the ripple rows read the last 40 ns and the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there. The runs behind these choices are in `doc/failures.md`. The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, without which the operating point of the whole IP with the extracted core did not converge at slow.
 
-The clean-clone `.ci/run` with an empty HOME at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" took 34.8 minutes on 8 cores, with nothing else running, and passed: pytest 139 passed, meteor_lock SIGNOFF OPEN with 15 of 25 items met and every failure on the pending list, vco_core SIGNOFF PASS. Its fourteen whole-IP runs, eight at a time, took 13.6 to 17.1 CPU-minutes each by ngspice's count. The same fourteen runs took 24.7 to 27.7 CPU-minutes each, and the whole `.ci/run` 58.5 minutes, at commit "README and pending: the loop's figures with the detector that arms through its reset" earlier the same day, with the same number of time points, and sixteen runs at a time took about 31 each. So a run's CPU time follows the load on the machine, which does not report any time stolen by its host, and the CI time moves with it (ci_time on the pending list).
+The clean-clone `.ci/run` with an empty HOME at commit "Bench hold of the control node in one place; make installs its Python packages" took 40.1 minutes on 8 cores, with nothing else running, and passed: pytest 139 passed, meteor_lock SIGNOFF OPEN with 15 of 25 items met and every failure on the pending list, vco_core SIGNOFF PASS. Its fourteen whole-IP runs, eight at a time, took 16.2 to 17.9 CPU-minutes each by ngspice's count. At commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" the same run took 34.8 minutes, with 13.6 to 17.1 CPU-minutes a run. The same fourteen runs took 24.7 to 27.7 CPU-minutes each, and the whole `.ci/run` 58.5 minutes, at commit "README and pending: the loop's figures with the detector that arms through its reset" earlier the same day, with the same number of time points, and sixteen runs at a time took about 31 each. So a run's CPU time follows the load on the machine, which does not report any time stolen by its host, and the CI time moves with it (ci_time on the pending list).
 
 ## Sizing search
 
 `make search` (not part of CI) runs the VCO block bench and the pump block bench at 100 Latin-hypercube samples and 30 held-out samples with another seed, at all three corners. Every sample carries the junction areas that the SG13G2 model computes from w and ng, and the wire-load estimate of 2 fF plus 0.15 fF per um of device width. One tanh network per figure is fitted to the training samples, and an artificial bee colony maximises FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P_VCO / 1 mW) under the constraints of band coverage, start-up margin, tail headroom, pushing and pump mismatch. The chosen point is then simulated. Its record is in `search/` (`samples.csv`, `networks.csv` with the held-out RMSE and R2 of every network, `choice.csv`), written by `meteor/search.py` with the command line in its first line.
 
-The recorded run (`python3 -m meteor.search --workers 5`, then `--from-samples --write --accept-misses` to write the sizes) found no point that meets every constraint. Its best point misses f_lo at tt and slow by 4 and 21 MHz and the tail headroom at slow by 14 mV, and these misses are named beside the sizes in `ip/vco_core.sp`, `ip/cp_core.sp` and `ip/tank_inductor.sp`. The held-out fits are good for the frequencies, headroom, start-up margin and pump mismatch (R2 0.91 to 0.9998) and poor for the phase-noise estimate (R2 0.46) and the pushing at slow (R2 0.84). After the search the tail mirror, the pump topology and the start window were changed, which `doc/failures.md` explains, so the block figures in `search/choice.csv` are those of the searched circuit, not of the present one. Since then the varactor-gate bypass became a transconductance driver, the core got a start kick, the bias block was redesigned, the amplitude detector was added, the VCO was split into its drawn core and its control side, and the fixed tank capacitor was lowered to 1.30 pF on the extracted band. The VCO block bench now places vco_core and vco_ctrl itself, with the design variables on their instance lines, and the search writes the tail width to both cells. With no variable set, all 38 of the bench's figures at tt are the same as before the change (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core). A deck built by the search's own deck writer with cf alone at 1.60 pF moves f_mid from 2764.45 to 2613.42 MHz at tt. Two samples at tt ran through the search's sampling step. The search itself has not been run again.
+The recorded run (`python3 -m meteor.search --workers 5`, then `--from-samples --write --accept-misses` to write the sizes) found no point that meets every constraint. Its best point misses f_lo at tt and slow by 4 and 21 MHz and the tail headroom at slow by 14 mV, and these misses are named beside the sizes in `ip/vco_core.sp`, `ip/cp_core.sp` and `ip/tank_inductor.sp`. The held-out fits are good for the frequencies, headroom, start-up margin and pump mismatch (R2 0.91 to 0.9998) and poor for the phase-noise estimate (R2 0.46) and the pushing at slow (R2 0.84). After the search the tail mirror, the pump topology and the start window were changed, which `doc/failures.md` explains, so the block figures in `search/choice.csv` are those of the searched circuit, not of the present one. Since then the varactor-gate bypass became a transconductance driver, the core got a start kick, the bias block was redesigned, the amplitude detector was added, the VCO was split into its drawn core and its control side, and the fixed tank capacitor was lowered to 1.30 pF on the extracted band. The VCO block bench now places vco_core and vco_ctrl itself, with the design variables on their instance lines, and the search writes the tail width to both cells. When that change landed (commit "VCO block bench: place vco_core and vco_ctrl directly with the sizes on their instance lines, defaults as on the cells" and the search change beside it; the exact tree of each run was not recorded), all 38 of the bench's figures at tt read the same with no variable set as before the change (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core), a deck built by the search's own deck writer with cf alone at 1.60 pF moved f_mid from 2764.45 to 2613.42 MHz at tt, and two samples at tt ran through the search's sampling step. On the work tree at commit "Bench hold of the control node in one place; make installs its Python packages" the bench's 38 figures at tt read the same as at the commit before it. The search itself has not been run again.
 
 ## Documents
 
