@@ -30,6 +30,15 @@ VIAS = [VIA1, VIA2, VIA3, VIA4]
 SPACING = {GATPOLY: 0.18, METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21,
            TOPMETAL1: 1.64, TOPMETAL2: 2.0}
 
+# Metal space beside a wide line, the kit's rules e and f of Metal1 to Metal5: a shape within the
+# space of a line wider than the width, over a parallel run longer than the run. Name, layer, width,
+# run and space in um. The script checks these itself (wide_space_faults): the kit's KLayout deck
+# measures them between a metal and its own wide part, and on this core it reported none of them.
+WIDE_RULES = [("M1.e", METAL1, 0.30, 1.0, 0.22), ("M1.f", METAL1, 10.0, 10.0, 0.60)] + [
+    (f"M{k + 1}.{rule}", METALS[k], width, run, space) for k in (1, 2, 3, 4)
+    for rule, width, run, space in (("e", 0.39, 1.0, 0.24), ("f", 10.0, 10.0, 0.60))]
+WIDE_SPACE = 0.24     # the Metal2 to Metal5 space beside a line wider than 0.39 um
+
 CMIM_F_PER_UM2 = 1.5e-15
 
 # The kit's typical sheet resistance (ohm per square) and resistance per cut (ohm), from its
@@ -147,6 +156,54 @@ class Layout:
                     if b[1] < a[3] + space and a[1] < b[3] + space:
                         found.append((layer, net_a, net_b, a, b))
         return found
+
+
+def _edges(polygon):
+    """The Manhattan edges of a polygon as (axis, position, low, high, outward sign): axis 0 for a
+    vertical edge at x = position, spanning y from low to high; axis 1 for a horizontal one."""
+    points = [tuple(p) for p in polygon.points]
+    area = sum(a[0] * b[1] - b[0] * a[1] for a, b in zip(points, points[1:] + points[:1]))
+    turn = 1 if area > 0 else -1
+    edges = []
+    for a, b in zip(points, points[1:] + points[:1]):
+        if math.isclose(a[0], b[0], abs_tol=1e-6):
+            # counter-clockwise: going up, the outside is to the right (+x)
+            edges.append((0, a[0], min(a[1], b[1]), max(a[1], b[1]), turn * (1 if b[1] > a[1] else -1)))
+        elif math.isclose(a[1], b[1], abs_tol=1e-6):
+            edges.append((1, a[1], min(a[0], b[0]), max(a[0], b[0]), turn * (1 if b[0] < a[0] else -1)))
+        else:
+            raise SystemExit(f"wide_space_faults: an edge off the axes at {a}, {b}")
+    return edges
+
+
+def wide_space_faults(cell):
+    """Places where two metal edges face each other closer than WIDE_RULES's space, over an overlap
+    longer than its run, with a line wider than its width behind one of them: (rule, x, y, gap)."""
+    found = []
+    for name, layer, width, run, space in WIDE_RULES:
+        merged = gdstk.boolean(cell.get_polygons(layer=layer[0], datatype=layer[1]), [], "or")
+        wide = gdstk.offset(gdstk.offset(merged, -width / 2), width / 2)
+        if not wide:
+            continue
+        edges = [e for polygon in merged for e in _edges(polygon)]
+        for axis, pos, lo, hi, sign in edges:
+            if sign < 0:
+                continue
+            for axis2, pos2, lo2, hi2, sign2 in edges:
+                gap = pos2 - pos
+                if axis2 != axis or sign2 > 0 or not 1e-6 < gap < space - 1e-6:
+                    continue
+                a, b = max(lo, lo2), min(hi, hi2)
+                if b - a <= run + 1e-6:
+                    continue
+                mid = (a + b) / 2
+                probes = [(pos - 0.01, mid), (pos2 + 0.01, mid)]
+                if axis == 1:
+                    probes = [(y, x) for x, y in probes]
+                if any(gdstk.inside(probes, wide)):
+                    centre = (pos + gap / 2, mid) if axis == 0 else (mid, pos + gap / 2)
+                    found.append((name, round(float(centre[0]), 3), round(float(centre[1]), 3), round(float(gap), 3)))
+    return sorted(found)
 
 
 # MOS rows
@@ -511,9 +568,10 @@ def build():
         column = max(span + 2 * (1.0 + RING_GAP + RING), unit_side + 1.2)
         bx0 = snap(x + (column - span) / 2)
         sw = strip(lay, bx0, 0.0, width / count, 0.13, seq, gate, sides={gate: "right"})
-        # band nets are not the tank: their plates meet at the middle of the row for more Via2
+        # band nets are not the tank: their plates meet at the middle of the row for more Via2,
+        # the wide-line space apart
         plates, counts = split_stacks(lay, sw, p_net, n_net, reach=y_cap - WF / 2 - 0.6,
-                                      plate_in=(sw.y1 - sw.y0) / 2 - 0.105)
+                                      plate_in=(sw.y1 - sw.y0) / 2 - WIDE_SPACE / 2)
         box = sw.straps[gate]
         lay.rect(METAL2, *box, gate)
         lay.label(gate, METAL2, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, 0.12)
@@ -554,9 +612,11 @@ def build():
             vvar_cuts[VIA1] += lay.via(VIA1, cx - 0.105, var.y0, cx + 0.105, var.y1)
             lay.rect(METAL2, cx - M2W / 2, var.y0, cx + M2W / 2, var.y1, "vvar")
             vvar_cuts[VIA2] += lay.via(VIA2, cx - M2W / 2, ya, cx + M2W / 2, yb)
-    # in strips under 30 um wide, which need no slits
+    # in strips no wider than 10 um, which need no slits and keep to the narrower lines' space:
     # each strip covers whole stripes and ends halfway to the next
-    strips = math.ceil((vvar_plate[2] - vvar_plate[0]) / 16.0)
+    pitch = vp.centres[1] - vp.centres[0]
+    most = math.floor((10.0 - 0.6) / pitch) + 1
+    strips = math.ceil(len(vp.centres) / most)
     per = math.ceil(len(vp.centres) / strips)
     groups = [vp.centres[k:k + per] for k in range(0, len(vp.centres), per)]
     vvar_cuts[VIA3] = 0
@@ -804,6 +864,10 @@ def main():
     found = lay.check()
     for layer, net_a, net_b, a, b in found[:20]:
         print(f"too close on {layer}: {net_a} {a} and {net_b} {b}")
+    wide = wide_space_faults(lay.cell)
+    for rule, x, y, gap in wide:
+        print(f"{rule}: {gap} um beside a wide line at ({x}, {y})")
+    print(f"metal space beside wide lines (Metal1 to Metal5, rules e and f): {len(wide)} faults")
     out = ROOT / "build/gds/vco_core.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("vco_core", unit=1e-6, precision=1e-9)
@@ -815,7 +879,7 @@ def main():
     over = report(lay, info)
     for branch in over:
         print(f"tank branch over 1 ohm of wiring: {branch}")
-    return 1 if found or over else 0
+    return 1 if found or wide or over else 0
 
 
 if __name__ == "__main__":

@@ -37,28 +37,28 @@ The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps
 
 `layout/vco_core.py` draws the core about a horizontal mirror axis between out_p and out_n. Along the axis from the left sit the tail mirror (two rows mirrored about the axis, the diode's fingers in the middle of each) with its enable pull-up, the PMOS pair (finger pairs A B B A, in a well on the tail net), the tail pull-down, the NMOS pair (single fingers at both ends, pairs between, dummy poly at both ends), the start clamps, the fixed capacitors' ground bridge, and the band 1 and band 0 switches. Everything of out_p lies above the axis and everything of out_n below it: the varactor rows under their coupling capacitors, the PMOS gates' coupling capacitors, the fixed capacitors and the band units. Each device row has its own ring of substrate or well ties, and two Metal1 rails along the axis tie the substrate rings to vss. The tank nets are two TopMetal2 straps, 14 to 24.7 um wide, that run over the pairs, the clamps and every capacitor, with the inductor ports labelled at their right ends. Every capacitor turns its top plate to the tank (the coupling capacitors too, in `ip/vco_core.sp` as in the layout) and meets its strap through a TopVia2 array. Each tank stripe of a pair row rises on Metal2 to Metal3 to Metal5 plates on its own side of the row and through TopVia1 to a TopMetal1 pad under its strap. The NMOS pair's gate bars lie under the stripes of their own net, which gives the cross-coupling without a crossing wire.
 
-The script prints each tank branch's cuts, squares and series resistance from the kit's typical sheet and cut resistances (its parasitic technology file and the process specification's contact and via table; Vmim has no figure there and takes TopVia1's), counted in series from the strap to the device, and fails when a branch's wiring passes 1 ohm. The devices' own contacts and the varactors' gate poly are printed beside the wiring. From `python3 layout/vco_core.py` at commit "VCO core redrawn about a mirror axis" (drawn layout, counted by the script, not simulated):
+The script checks the metal space beside wide lines itself (the kit's rules e and f of Metal1 to Metal5), which the kit's KLayout deck did not report on this core, and fails on any fault. It prints each tank branch's cuts, squares and series resistance from the kit's typical sheet and cut resistances (its parasitic technology file and the process specification's contact and via table; Vmim has no figure there and takes TopVia1's), counted in series from the strap to the device, and fails when a branch's wiring passes 1 ohm. The devices' own contacts and the varactors' gate poly are printed beside the wiring. From `python3 layout/vco_core.py` at commit "VCO core layout: metal space beside wide lines" (drawn layout, counted by the script, not simulated):
 
 | Tank branch (each side) | Wiring, ohm | Contacts and gate poly, ohm | Branch Q |
 |---|---|---|---|
 | NMOS pair drains | 0.760 | 0.309 | |
 | PMOS pair drains | 0.344 | 0.129 | |
 | fixed capacitor | 0.081 | 0 | 582 |
-| band 1 unit (out_p, out_n) | 0.519, 0.589 | 0.258, 0.309 | 328, 284 |
-| band 0 unit | 0.972 | 0.515 | 343 |
-| varactor path with its gate wiring | 0.289 | 0.509 | 75 |
+| band 1 unit (out_p, out_n) | 0.520, 0.590 | 0.258, 0.309 | 328, 284 |
+| band 0 unit | 0.973 | 0.515 | 343 |
+| varactor path with its gate wiring | 0.290 | 0.509 | 75 |
 
 The gate paths are printed too, without the 1 ohm rule, since they carry only the gates' charge: the NMOS pair's gates 1.10 ohm of wiring and 0.83 ohm of poly contacts (Q 564 with their 56 fF), the PMOS gates' coupling path 0.70 and 0.31 ohm (Q 404 with 150 fF). The tank Q that the branches leave with the inductor's Q of 10 is 9.43, most of the loss being the varactor fingers' own gate poly and contacts. The straps carry 1.36 mA/um at the largest circulating current of 19 mA rms, against the kit's 16 mA/um for TopMetal2 at 105 C.
 
-`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS on the work tree at commit "VCO core redrawn about a mirror axis" and again in the clean-clone `.ci/run` at commit "Crossing runs on the redrawn core": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 765 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 3 pF. The first two rows below are from `signoff sim signoff/vco_core.toml vco_band --corner tt,slow,fast` on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough"; with 2 pF they read 2.57, 2.39 and 2.80%.
+`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS on the work tree at commit "VCO core layout: metal space beside wide lines": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 764 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 3 pF. The first two rows below are from `signoff sim signoff/vco_core.toml vco_band --corner tt,slow,fast` on the work tree at commit "VCO core layout: metal space beside wide lines", and the same run of `signoff run` read the same three margins.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_covers | 2% min | 2.56 | 2.39 | 2.80 | extracted, merged, redrawn core |
-| f at the window's ends, MHz | | 2533.3, 2695.5 | 2537.9, 2664.2 | 2527.1, 2729.3 | the same run |
+| band_covers | 2% min | 2.55 | 2.37 | 2.79 | extracted, merged, redrawn core |
+| f at the window's ends, MHz | | 2533.7, 2695.9 | 2538.5, 2664.8 | 2527.4, 2729.6 | the same run |
 | band_covers, first drawn core | 2% min | 2.43 | 2.23 | 2.83 | clean-clone CI at commit "Tank noise back at 5 ps samples" |
 
-The band moved up by about 0.3% with the redraw, well inside the window, so the fixed capacitor stays at 1.30 pF. Each tank node carries 153.6 fF of extracted wiring (the merged netlist of `make extract` at commit "VCO core redrawn about a mirror axis"), against 150 fF on the first drawn core and the 60 fF that the architecture's section "The drawn core" allows: 64 fF to vss (substrate, the rails and the rings under the tank stacks), 56 fF to tail (the PMOS pair's source stripes beside its drain stripes, and its well), 14.2 fF to the other tank node and 13 fF to the gates. The first cut of the redraw, on the work tree before that commit, had 200.8 and 176.4 fF (Magic's netlist), with 47.9 fF between the tank nodes across the axis, and `doc/failures.md` tells what changed. The 60 fF budget stays on the pending list (tank_wiring). The schematic holds only devices, so the estimate of this wiring sits in the VCO block bench, which the sizing search runs: 139.4 fF from each tank node to ground and 14.2 fF between them. About 3 of the 4% by which the first drawn core ran below the schematic came from the schematic's multi-finger devices, not from the wiring: written with ng, PSP models the fingers as one device with shared diffusions, and the same schematic with its fingers written as m copies read f_lo 2563.3 MHz at tt against 2643.8 MHz (`signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`, the m form in a scratch copy of the project whose `ip/vco_core.sp` was rewritten for the run and not committed). The planted layout fault (one band capacitor drawn at half its area) is a mismatch that `signoff extract` refuses in `make extract`, the step that writes the merged netlist, so the fault is caught by that step. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
+The band moved up by about 0.3% with the redraw, well inside the window, so the fixed capacitor stays at 1.30 pF. Each tank node carries 153.6 fF of extracted wiring (the merged netlist of `make extract` at commit "VCO core layout: metal space beside wide lines", as at commit "VCO core redrawn about a mirror axis"), against 150 fF on the first drawn core and the 60 fF that the architecture's section "The drawn core" allows: 64 fF to vss (substrate, the rails and the rings under the tank stacks), 56 fF to tail (the PMOS pair's source stripes beside its drain stripes, and its well), 14.2 fF to the other tank node and 13 fF to the gates. The first cut of the redraw, on the work tree before that commit, had 200.8 and 176.4 fF (Magic's netlist), with 47.9 fF between the tank nodes across the axis, and `doc/failures.md` tells what changed. The 60 fF budget stays on the pending list (tank_wiring). The schematic holds only devices, so the estimate of this wiring sits in the VCO block bench, which the sizing search runs: 139.4 fF from each tank node to ground and 14.2 fF between them. About 3 of the 4% by which the first drawn core ran below the schematic came from the schematic's multi-finger devices, not from the wiring: written with ng, PSP models the fingers as one device with shared diffusions, and the same schematic with its fingers written as m copies read f_lo 2563.3 MHz at tt against 2643.8 MHz (`signoff sim signoff/vco_core.toml vco_band --corner tt --schematic`, the m form in a scratch copy of the project whose `ip/vco_core.sp` was rewritten for the run and not committed). The planted layout fault (one band capacitor drawn at half its area) is a mismatch that `signoff extract` refuses in `make extract`, the step that writes the merged netlist, so the fault is caught by that step. A picture of the layout is in `doc/vco_core_layout.png` (`python3 layout/vco_core.py --png doc/vco_core_layout.png`).
 
 ![vco_core layout](doc/vco_core_layout.png)
 

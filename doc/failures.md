@@ -209,6 +209,10 @@ The Metal3 and Metal4 plate that joins the two varactor rows across the axis is 
 
 The cut arrays were centred from an off-grid origin and each cut snapped on its own, so neighbouring TopVia2 cuts at a 1.96 um pitch could land 1.055 um apart against the 1.06 um rule. The array's origin is snapped first now.
 
+## Redrawn core: metal space beside wide lines
+
+The kit's rules e and f of Metal2 to Metal5 ask for 0.24 um beside a line wider than 0.39 um over a parallel run of more than 1 um, and 0.6 um beside a line wider than 10 um over more than 10 um. The band switches' Metal3 to Metal5 plates met at the middle of the row 0.21 um apart (7.8 and 5.25 um wide), which broke M3.e, M4.e and M5.e in two places each, and the varactor node's Metal3 and Metal4 strips stood 12 um wide and 0.28 um apart over 32.5 um, which broke M3.f and M4.f in three places each. The sign-off's DRC passed that layout: the kit's KLayout deck measures these rules between the metal and its own wide part, and reported none of them (the kit's `run_drc.py`, whole rule set, on that GDS: 0 for each). The band plates now stand 0.24 um apart, and the varactor strips are at most 9.4 um wide (five strips), so they need only the 0.24 um. The layout script checks these rules itself and fails on any fault. The band nets lost 0.5 to 0.7 fF and band_covers went from 2.56, 2.39 and 2.80% to 2.55, 2.37 and 2.79% at tt, slow and fast (`signoff sim signoff/vco_core.toml vco_band` on the trees before and after).
+
 ## Lock at tt on the redrawn core
 
 On the redrawn core the loop at tt enters and stays within 0.1% at 101.2 ns against 87.0 ns on the first drawn core, past the 90 ns design target of the architecture's section "Benches and the CPU budget" (the row is 200 ns and is met; slow and fast read 78.4 and 63.1 ns). The settled control voltage moved from 0.368 to 0.379 V. The cause has not been analysed yet, and the loop run stays at 250 ns.
