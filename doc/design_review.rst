@@ -126,7 +126,7 @@ The first landing was reviewed as a design review would, reading every netlist, 
      - Supply pushing is carried by the unequal reference and feedback paths, not by the VCO.
      - blocks supply pushing
      - The reference edge now passes copies of the feedback path's stages (div_buf's second stage on its switched supply, and div2's three-high stack with its output inverter) behind a delay trim pair. The path delay bench reads 1.02, 2.18 and 1.30 ps of difference between the two delay changes for a 50 mV step at tt, slow and fast, where the first reference buffer read 10.9, 22.3 and 5.6 ps, and two tank periods per fb period through the step.
-     - the path delay bench (``make block BENCH=path_delay``) at every corner; ``supply`` at every corner, 0.211, 0.265 and 0.164% with the extracted core and the present filter (open; 0.188, 0.228 and 0.141% with the first filter)
+     - the path delay bench (``make block BENCH=path_delay``) at every corner; ``supply`` at every corner, 0.211 and 0.164% at tt and fast with the extracted core and the present filter, no figure at slow, where the loop had not settled to 0.01% before the square (open; 0.188, 0.228 and 0.141% with the first filter)
    * - L6
      - The bias took 64 to 69 ns to settle, and its bench loaded the tail output with a tenth of the real mirror.
      - blocks bias and VCO start-up and lock time
@@ -200,7 +200,7 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
    * - D2
      - The tank current runs on 1 um Metal3 trunks of about 190 squares (about 17 ohm) between the pairs and the inductor port, and the varactor gates take about 9 ohm more, which by hand halves the tank's Q. The extraction puts about 150 fF on each tank node, and the core is not mirror-symmetric.
      - the drawn core would not work as simulated
-     - ``layout/vco_core.py`` redraws the core about a horizontal mirror axis: the tail mirror, the PMOS pair (finger pairs A B B A), the NMOS pair and the band switches on the axis, out_p's devices and capacitors above it and out_n's below, two TopMetal2 straps 14 to 24.7 um wide over them with the inductor ports at their right ends, every capacitor's top plate on its strap through TopVia2. Each tank stripe rises on Metal2 to Metal3 to Metal5 plates on its own side of the row and through TopVia1 to a TopMetal1 pad under the strap. The script prints every branch's cuts, squares and resistance from the kit's sheet and cut resistances and fails over 1 ohm of wiring: the NMOS pair 0.76 ohm, the PMOS pair 0.34, the fixed capacitor 0.08, band 1 0.52 and 0.59, band 0 0.97, the varactor path 0.29, with the devices' own contacts and gate poly printed beside (0.13 to 0.52 ohm); the tank Q with the inductor's Q of 10 is 9.4, mostly from the varactor path's own gate poly and contacts (its Q about 75), and the straps carry 1.4 mA/um at 19 mA against 16. Each tank node carries 153.6 fF of extracted wiring against the 60 fF budget, which stays pending (tank_wiring); band_covers holds at 2.57, 2.39 and 2.80%.
+     - ``layout/vco_core.py`` redraws the core about a horizontal mirror axis: the tail mirror, the PMOS pair (finger pairs A B B A), the NMOS pair and the band switches on the axis, out_p's devices and capacitors above it and out_n's below, two TopMetal2 straps 14 to 24.7 um wide over them with the inductor ports at their right ends, every capacitor's top plate on its strap through TopVia2. Each tank stripe rises on Metal2 to Metal3 to Metal5 plates on its own side of the row and through TopVia1 to a TopMetal1 pad under the strap. The script prints every branch's cuts, squares and resistance from the kit's sheet and cut resistances and fails over 1 ohm of wiring: the NMOS pair 0.76 ohm, the PMOS pair 0.34, the fixed capacitor 0.08, band 1 0.52 and 0.59, band 0 0.97, the varactor path 0.29, with the devices' own contacts and gate poly printed beside (0.13 to 0.52 ohm); the tank Q with the inductor's Q of 10 is 9.4, mostly from the varactor path's own gate poly and contacts (its Q about 75), and the straps carry 1.4 mA/um at 19 mA against 16. Each tank node carries 153.6 fF of extracted wiring against the 60 fF budget, which stays pending (tank_wiring); band_covers holds at 2.55, 2.37 and 2.79%.
      - the layout script's printout and ``tests/test_layout.py``; ``signoff/vco_core.toml``; ``loop`` at every corner on the redrawn core
    * - D3
      - The VCO's phase-noise estimate is -99.9 dBc/Hz at 1 MHz at tt against the -110 row, and the varactor gate path, at -100.0, is 19 dB above the tank and core.
@@ -252,3 +252,8 @@ The landing that drew and extracted the VCO core was reviewed in the same way, w
      - blocks ripple
      - Flip-flops arm through a reset; rst is nor(bu, bd); C2 3 pF against gate feedthrough.
      - ``loop`` at slow, three ref phases; samples at tt
+   * - D8
+     - The band switches' Metal3 to Metal5 plates stood 0.21 um apart and the varactor node's Metal3 and Metal4 strips, 12 um wide, 0.28 um apart, against the kit's rules M3.e to M5.e (0.24 um beside lines wider than 0.39 um) and M3.f and M4.f (0.6 um beside lines wider than 10 um). The kit's KLayout deck in the sign-off reported none of them.
+     - breaks the kit's rules
+     - The band plates stand 0.24 um apart and the varactor strips are at most 9.4 um wide. The layout script checks rules e and f of Metal1 to Metal5 itself and fails on any fault.
+     - ``make layout``; ``tests/test_layout.py``

@@ -33,7 +33,8 @@ SPACING = {GATPOLY: 0.18, METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21
 # Metal space beside a wide line, the kit's rules e and f of Metal1 to Metal5: a shape within the
 # space of a line wider than the width, over a parallel run longer than the run. Name, layer, width,
 # run and space in um. The script checks these itself (wide_space_faults): the kit's KLayout deck
-# measures them between a metal and its own wide part, and on this core it reported none of them.
+# measures them between a metal and its own wide part, which found none of the twelve such faults
+# of an earlier drawing of this core, in deep or flat mode.
 WIDE_RULES = [("M1.e", METAL1, 0.30, 1.0, 0.22), ("M1.f", METAL1, 10.0, 10.0, 0.60)] + [
     (f"M{k + 1}.{rule}", METALS[k], width, run, space) for k in (1, 2, 3, 4)
     for rule, width, run, space in (("e", 0.39, 1.0, 0.24), ("f", 10.0, 10.0, 0.60))]

@@ -78,7 +78,7 @@ def test_drawn_core_keeps_the_space_beside_wide_lines(core, drawn):
     assert core.wide_space_faults(lay.cell) == []
 
 
-def _two_plates(core, layer, width, height, gap, run=None):
+def _two_plates(layer, width, height, gap, run=None):
     """Two plates side by side on one layer, gap apart, the second one's height run."""
     import gdstk
     cell = gdstk.Cell("t")
@@ -89,17 +89,17 @@ def _two_plates(core, layer, width, height, gap, run=None):
 
 def test_wide_space_rules_on_hand_drawn_plates(core):
     # the band plates' first drawing: 7.8 um plates 0.21 um apart over 12.5 um
-    assert core.wide_space_faults(_two_plates(core, core.METAL3, 7.8, 12.5, 0.21)) == [("M3.e", 7.905, 6.25, 0.21)]
-    assert core.wide_space_faults(_two_plates(core, core.METAL3, 7.8, 12.5, 0.24)) == []
+    assert core.wide_space_faults(_two_plates(core.METAL3, 7.8, 12.5, 0.21)) == [("M3.e", 7.905, 6.25, 0.21)]
+    assert core.wide_space_faults(_two_plates(core.METAL3, 7.8, 12.5, 0.24)) == []
     # lines no wider than 0.39 um may stand 0.21 um apart
-    assert core.wide_space_faults(_two_plates(core, core.METAL4, 0.39, 12.5, 0.21)) == []
+    assert core.wide_space_faults(_two_plates(core.METAL4, 0.39, 12.5, 0.21)) == []
     # a parallel run of 1 um or less keeps only the 0.21 um space
-    assert core.wide_space_faults(_two_plates(core, core.METAL5, 7.8, 12.5, 0.21, run=1.0)) == []
+    assert core.wide_space_faults(_two_plates(core.METAL5, 7.8, 12.5, 0.21, run=1.0)) == []
     # the varactor strips' first drawing: 12 um strips 0.28 um apart over 32.5 um
-    assert core.wide_space_faults(_two_plates(core, core.METAL4, 12.0, 32.5, 0.28)) == [("M4.f", 12.14, 16.25, 0.28)]
-    assert core.wide_space_faults(_two_plates(core, core.METAL4, 9.4, 32.5, 0.28)) == []
+    assert core.wide_space_faults(_two_plates(core.METAL4, 12.0, 32.5, 0.28)) == [("M4.f", 12.14, 16.25, 0.28)]
+    assert core.wide_space_faults(_two_plates(core.METAL4, 9.4, 32.5, 0.28)) == []
     # Metal1 has its own figures: 0.22 um beside lines wider than 0.3 um
-    assert core.wide_space_faults(_two_plates(core, core.METAL1, 0.5, 5.0, 0.2)) == [("M1.e", 0.6, 2.5, 0.2)]
+    assert core.wide_space_faults(_two_plates(core.METAL1, 0.5, 5.0, 0.2)) == [("M1.e", 0.6, 2.5, 0.2)]
     # the rule holds across the short side as well
     import gdstk
     cell = gdstk.Cell("t")

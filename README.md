@@ -37,7 +37,7 @@ The VCO core (cross-coupled pairs, tail, varactors, band units and output clamps
 
 `layout/vco_core.py` draws the core about a horizontal mirror axis between out_p and out_n. Along the axis from the left sit the tail mirror (two rows mirrored about the axis, the diode's fingers in the middle of each) with its enable pull-up, the PMOS pair (finger pairs A B B A, in a well on the tail net), the tail pull-down, the NMOS pair (single fingers at both ends, pairs between, dummy poly at both ends), the start clamps, the fixed capacitors' ground bridge, and the band 1 and band 0 switches. Everything of out_p lies above the axis and everything of out_n below it: the varactor rows under their coupling capacitors, the PMOS gates' coupling capacitors, the fixed capacitors and the band units. Each device row has its own ring of substrate or well ties, and two Metal1 rails along the axis tie the substrate rings to vss. The tank nets are two TopMetal2 straps, 14 to 24.7 um wide, that run over the pairs, the clamps and every capacitor, with the inductor ports labelled at their right ends. Every capacitor turns its top plate to the tank (the coupling capacitors too, in `ip/vco_core.sp` as in the layout) and meets its strap through a TopVia2 array. Each tank stripe of a pair row rises on Metal2 to Metal3 to Metal5 plates on its own side of the row and through TopVia1 to a TopMetal1 pad under its strap. The NMOS pair's gate bars lie under the stripes of their own net, which gives the cross-coupling without a crossing wire.
 
-The script checks the metal space beside wide lines itself (the kit's rules e and f of Metal1 to Metal5), which the kit's KLayout deck did not report on this core, and fails on any fault. It prints each tank branch's cuts, squares and series resistance from the kit's typical sheet and cut resistances (its parasitic technology file and the process specification's contact and via table; Vmim has no figure there and takes TopVia1's), counted in series from the strap to the device, and fails when a branch's wiring passes 1 ohm. The devices' own contacts and the varactors' gate poly are printed beside the wiring. From `python3 layout/vco_core.py` at commit "VCO core layout: metal space beside wide lines" (drawn layout, counted by the script, not simulated):
+The script checks the metal space beside wide lines itself (the kit's rules e and f of Metal1 to Metal5) and fails on any fault: the kit's KLayout deck in the sign-off measures these rules between a metal and its own wide part, and that found none of the twelve such faults of an earlier drawing of this core (`doc/failures.md`). It prints each tank branch's cuts, squares and series resistance from the kit's typical sheet and cut resistances (its parasitic technology file and the process specification's contact and via table; Vmim has no figure there and takes TopVia1's), counted in series from the strap to the device, and fails when a branch's wiring passes 1 ohm. The devices' own contacts and the varactors' gate poly are printed beside the wiring. From `python3 layout/vco_core.py` at commit "VCO core layout: metal space beside wide lines" (drawn layout, counted by the script, not simulated):
 
 | Tank branch (each side) | Wiring, ohm | Contacts and gate poly, ohm | Branch Q |
 |---|---|---|---|
@@ -50,7 +50,7 @@ The script checks the metal space beside wide lines itself (the kit's rules e an
 
 The gate paths are printed too, without the 1 ohm rule, since they carry only the gates' charge: the NMOS pair's gates 1.10 ohm of wiring and 0.83 ohm of poly contacts (Q 564 with their 56 fF), the PMOS gates' coupling path 0.70 and 0.31 ohm (Q 404 with 150 fF). The tank Q that the branches leave with the inductor's Q of 10 is 9.43, most of the loss being the varactor fingers' own gate poly and contacts. The straps carry 1.36 mA/um at the largest circulating current of 19 mA rms, against the kit's 16 mA/um for TopMetal2 at 105 C.
 
-`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS on the work tree at commit "VCO core layout: metal space beside wide lines": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 764 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 3 pF. The first two rows below are from `signoff sim signoff/vco_core.toml vco_band --corner tt,slow,fast` on the work tree at commit "VCO core layout: metal space beside wide lines", and the same run of `signoff run` read the same three margins.
+`signoff run signoff/vco_core.toml` ended in SIGNOFF PASS on the work tree and again in the clean-clone `.ci/run` at commit "VCO core layout: metal space beside wide lines": zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match, 195.4 by 159.8 um (31,212 um2, against 57,867 um2 for the first drawn core) and 764 fF of extracted wiring, the merged netlist matched against the schematic, and the planted layout fault caught. Its row band_covers reads the smaller distance by which the band at the corner's code reaches past 2.6 GHz at the two ends of the lock window, with the extracted core, the tank model and the real loads, with the control node held through the filter's 450 ohm and 3 pF. The first two rows below are from `signoff sim signoff/vco_core.toml vco_band --corner tt,slow,fast` on the work tree at commit "VCO core layout: metal space beside wide lines", and `signoff run signoff/vco_core.toml` and the clean-clone `.ci/run` at that commit read the same three margins.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -64,20 +64,20 @@ The band moved up by about 0.3% with the redraw, well inside the window, so the 
 
 ### Whole loop
 
-The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the loop and supply benches on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" (loop at tt with its five samples, at slow with the three reference phases, at fast; supply at each corner). The clean-clone `.ci/run` at that commit, and again at commit "Bench hold of the control node in one place; make installs its Python packages", read the same figures for every row below. Every run used the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The replica amplifier's row and the bias and divider start-up rows are from the clean-clone `.ci/run` at commit "README and pending: the loop's figures with the detector that arms through its reset", whose benches this change does not touch; vco_startup is from `signoff sim signoff/meteor_lock.toml vco_start` at each corner on the same work tree. The phase-noise figure is the VCO block bench's, named below.
+The figures below are from the clean-clone `.ci/run` at commit "VCO core layout: metal space beside wide lines" (`signoff run signoff/meteor_lock.toml`: the loop at tt with its five samples, at slow with the three reference phases and at fast, the supply bench and the block rows at each corner). Every run used the merged extracted netlist of the redrawn VCO core and the other blocks as schematics, with trapezoidal integration, a 2 ps step cap and tank noise samples every 20 ps. The phase-noise figure is the VCO block bench's, named below.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | locks_typical, locks | 1 | 1 | 1 | 1 | met |
-| locked_frequency | 2598.7 to 2601.3 MHz | 2600.069 | 2600.055 | 2600.003 | met |
-| lock_time | 200 ns max | 101.2 | 147.4 | 66.7 | met |
-| vctrl_ripple | 3 mV max | 1.10 | 1.74 | 1.20 | met |
-| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.65, 1.40, 1.82, 2.20, 0.98 | | | met |
+| locked_frequency | 2598.7 to 2601.3 MHz | 2600.067 | 2600.054 | 2600.003 | met |
+| lock_time | 200 ns max | 101.3 | 147.9 | 66.9 | met |
+| vctrl_ripple | 3 mV max | 1.09 | 1.74 | 1.20 | met |
+| vctrl_ripple_mismatch (5 samples at tt) | 3 mV max | 1.65, 1.40, 1.82, 2.21, 0.98 | | | met |
 | locks_ref_phase (slow, ref from 100, 350, 600 ps) | 1 | | 1, 1, 1 | | met |
-| lock_time_ref_phase | 200 ns max | | 140.4, 170.2, 176.8 | | met |
-| locked_frequency_ref_phase | 2598.7 to 2601.3 MHz | | 2600.051, 2600.060, 2600.068 | | met |
-| vctrl_ripple_ref_phase | 3 mV max | | 1.75, 1.73, 1.76 | | met |
-| supply_pushing | 0.2% max | 0.211 | 0.265 | 0.164 | open |
+| lock_time_ref_phase | 200 ns max | | 138.9, 170.7, 178.2 | | met |
+| locked_frequency_ref_phase | 2598.7 to 2601.3 MHz | | 2600.050, 2600.059, 2600.068 | | met |
+| vctrl_ripple_ref_phase | 3 mV max | | 1.75, 1.72, 1.76 | | met |
+| supply_pushing | 0.2% max | 0.211 | no figure | 0.164 | open |
 | power (tt only) | 8 mW max | 5.64 | | | met |
 | replica_amp_stability | 45 deg min | 65.4 | 68.0 | 65.8 | met |
 | bias_startup | 20 ns max | 8.9 | 11.2 | 5.8 | met |
@@ -86,17 +86,17 @@ The figures below are from `signoff sim signoff/meteor_lock.toml` runs of the lo
 | phase_noise | -110 dBc/Hz max | -100.2 | | | not met by the VCO; model not built |
 | phase_margin, model_agreement | | | | | model not built |
 
-The mismatch samples lock in 73.7 to 113.5 ns at 2599.80 to 2600.09 MHz. Near lock the loop sits inside the detector's dead zone, where the in-phase pulses reach only part of the supply and move no pump current. Their swings on up and upb differ, so the switch gates and their dummies couple a few fC onto vctrl each cycle without cancelling, and that sets the ripple on the samples. With the drawn C2 at 2 pF one sample read 3.37 mV; at 3 pF the worst reads 2.20 mV (`doc/failures.md`). The feedthrough goes only when the in-phase pulses reach the rails (pfd_in_phase_pulse on the pending list).
+The mismatch samples lock in 73.3 to 113.7 ns at 2599.80 to 2600.09 MHz. Near lock the loop sits inside the detector's dead zone, where the in-phase pulses reach only part of the supply and move no pump current. Their swings on up and upb differ, so the switch gates and their dummies couple a few fC onto vctrl each cycle without cancelling, and that sets the ripple on the samples. With the drawn C2 at 2 pF one sample read 3.37 mV; at 3 pF the worst reads 2.21 mV (`doc/failures.md`). The feedthrough goes only when the in-phase pulses reach the rails (pfd_in_phase_pulse on the pending list).
 
-The lock time depends on where ref stands when en rises, which no chip sets, and the detector's release is not yet timed against ref. At slow, over twelve starts of ref spread across the period (a ref edge 31, 84, 131, 180, 276, 373, 400, 469, 565, 650, 661 and 757 ps before en's 50% point, `signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0 --at ref_delay_ps=N`), the loop locked in 147.4, 144.9, 140.4, 129.2, 106.6, 82.1, 176.8, 174.9, 172.3, 170.2, 169.9 and 149.0 ns, with 1.73 to 1.81 mV of ripple and 2600.03 to 2600.07 MHz. The long ways in slip cycles after the release and settle with vctrl up to 23 mV higher for the same frequency. With typical transistors at 1.08 V and -40 C the loop locked in 123.4 and 114.4 ns with 1.92 and 1.91 mV at the 31 and 131 ps starts (the same runs with `--corner tt --at vdd=1.08 --at temp=-40`). The row's limit of 200 ns is the figure to design against.
+The lock time depends on where ref stands when en rises, which no chip sets, and the detector's release is not yet timed against ref. At slow, over twelve starts of ref spread across the period (a ref edge 31, 84, 131, 180, 276, 373, 400, 469, 565, 650, 661 and 757 ps before en's 50% point, `signoff sim signoff/meteor_lock.toml loop --corner slow --samples 0 --at ref_delay_ps=N` on the work tree at commit "VCO core layout: metal space beside wide lines", and the four starts of the sign-off from its clean-clone `.ci/run`), the loop locked in 147.9, 145.4, 138.9, 135.1, 106.3, 81.8, 178.2, 175.4, 172.7, 170.7, 170.3 and 149.6 ns, with 1.72 to 1.81 mV of ripple and 2600.03 to 2600.07 MHz. The long ways in slip cycles after the release and settle with vctrl up to 22 mV higher for the same frequency. With typical transistors at 1.08 V and -40 C the loop locked in 123.5 and 114.6 ns with 1.92 and 1.91 mV at the 31 and 131 ps starts (the same runs with `--corner tt --at vdd=1.08 --at temp=-40`). The row's limit of 200 ns is the figure to design against.
 
 Each detector flip-flop arms whenever its input is low, through a reset too, and the reset clears the armed node only while that input is still high. An edge is therefore lost only when it comes within about 250 ps of the later edge of a pair at slow and with slow transistors at 1.08 V and 105 C, and within about 150 ps at tt. Both are under half the 769 ps period, so one order of every pair holds at any phase. These limits come from scratch decks outside the project, not committed: the pfd and pump deck's close-edge case with the moved fb edge swept from 150 to 350 ps, detector and pump as schematics.
 
 The phase-noise row is not met by the present VCO. The VCO block bench (`signoff sim benches/blocks.toml vco_block --corner tt`, schematic core, on the work tree at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough", the same as with 2 pF) estimates -100.2 dBc/Hz at 1 MHz from `.noise` of the tank and core, 10 dB above the row. Almost all of it is the varactor gates' noise through Kvco, with the tank and core at -119.8 dBc/Hz. The phase-domain model that the row names is not built yet.
 
-The loop filter is 450 ohm, 90 pF and 3 pF drawn. The loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`) gives it 55.2, 54.8 and 53.8 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), and 44.4 to 49.9 dB from the varactor node to vctrl at 5.2 GHz. The architecture's plan had 2 pF. A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. In the loop runs above hold falls 30.3, 39.3 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.465 V, and the loop settles at 0.379, 0.350 and 0.378 V.
+The loop filter is 450 ohm, 90 pF and 3 pF drawn. The loop calculation (`python3 -m meteor.loopcalc`, printout in `doc/loop_calc.txt`) gives it 55.2, 54.8 and 53.8 deg of phase margin at tt, slow and fast on simulated Icp, Kvco and control-node capacitance (schematic core), and 44.4 to 49.9 dB from the varactor node to vctrl at 5.2 GHz. The architecture's plan had 2 pF. A 35 ohm follower precharges C1 while en and hold are high, and the divider waits for a precharge-done delay as well as for the tank amplitude. In the loop runs above hold falls 30.3, 39.3 and 25.0 ns after en at tt, slow and fast, with vctrl at 0.396, 0.322 and 0.465 V, and the loop settles at 0.378, 0.349 and 0.378 V.
 
-The supply pushing peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge, and the filter's crossover of about 14 MHz is slow to pull it back. The supply square starts at 170 ns.
+The supply bench reads push_pct only when the 40 ns before the square average within 0.01% of 2.6 GHz. At slow the loop takes the long way in from the bench's own start (release_race) and was still 0.0108% off there, so that run printed no figure and the row fails at slow on that. The supply pushing peak is the VCO's own pushing, about 128 MHz/V at slow, which the detector's dead zone lets stand for some 20 ns after the -50 mV edge, and the filter's crossover of about 14 MHz is slow to pull it back. The supply square starts at 170 ns.
 
 ### Reference and feedback paths
 
@@ -108,7 +108,7 @@ A supply step moves the delay of the feedback path (div_buf, div2) far more than
 | the same with the first reference buffer, ps | 10.9 | 22.3 | 5.6 |
 | tank periods per fb period through the step | 2.001 | 2.002 | 2.001 |
 
-The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.211, 0.265 and 0.164% with the present filter on the redrawn core (the runs above).
+The supply bench with these stages and the extracted core read 0.188, 0.228 and 0.141% at tt, slow and fast with the first filter, and reads 0.211% and 0.164% at tt and fast with the present filter on the redrawn core (the runs above), where slow gave no figure.
 
 ### Crossing runs
 
@@ -152,7 +152,7 @@ Magic writes the drawn core as one device per finger, 325 MOS fingers where the 
 
 The loop and supply decks run trapezoidal integration with the step capped at 2 ps and tank noise samples every 20 ps, which read within 0.06 ns, 0.0002% and 0.1 mV of runs with a 0.5 or 1 ps cap at tt. The loop bench runs 300 ns and saves only the measured nodes, because the ripple rows read the last 40 ns and the loop keeps settling with the 40 ns time constant of R1 and C1 long after it enters 0.1%. The supply bench steps VDD by +25 mV at 170 ns and by -50 mV at 220 ns in a 260 ns run, and prints push_pct only when the 40 ns before the first edge average within 0.01% of 2.6 GHz. The loop's post script prints no lock_ns, f_avg_mhz, vctrl_ripple_mv or power_mw for a run that did not lock, so that every row that reads them fails there. The runs behind these choices are in `doc/failures.md`. The sign-off's ngspice options add `rshunt=1e12`, a 1 Tohm shunt on every node, without which the operating point of the whole IP with the extracted core did not converge at slow.
 
-The clean-clone `.ci/run` with an empty HOME at commit "Bench hold of the control node in one place; make installs its Python packages" took 40.1 minutes on 8 cores, with nothing else running, and passed: pytest 139 passed, meteor_lock SIGNOFF OPEN with 15 of 25 items met and every failure on the pending list, vco_core SIGNOFF PASS. Its fourteen whole-IP runs, eight at a time, took 16.2 to 17.9 CPU-minutes each by ngspice's count. At commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" the same run took 34.8 minutes, with 13.6 to 17.1 CPU-minutes a run. The same fourteen runs took 24.7 to 27.7 CPU-minutes each, and the whole `.ci/run` 58.5 minutes, at commit "README and pending: the loop's figures with the detector that arms through its reset" earlier the same day, with the same number of time points, and sixteen runs at a time took about 31 each. So a run's CPU time follows the load on the machine, which does not report any time stolen by its host, and the CI time moves with it (ci_time on the pending list).
+The clean-clone `.ci/run` with an empty HOME at commit "VCO core layout: metal space beside wide lines" took 53.7 minutes on 8 cores, with nothing else running, and passed: pytest 141 passed, meteor_lock SIGNOFF OPEN with 15 of 25 items met and every failure on the pending list, vco_core SIGNOFF PASS. Its fourteen whole-IP runs, eight at a time, took 19.2 to 28.1 CPU-minutes each by ngspice's count, the six of the second wave 28.0 to 28.1. At commit "Bench hold of the control node in one place; make installs its Python packages" the same run took 40.1 minutes, with 16.2 to 17.9 CPU-minutes a run, and at commit "Loop filter: drawn C2 of 3 pF against the switch gates' feedthrough" 34.8 minutes, with 13.6 to 17.1. The same fourteen runs took 24.7 to 27.7 CPU-minutes each, and the whole `.ci/run` 58.5 minutes, at commit "README and pending: the loop's figures with the detector that arms through its reset", with the same number of time points, and sixteen runs at a time took about 31 each. So a run's CPU time follows the load on the machine, which does not report any time stolen by its host, and the CI time moves with it (ci_time on the pending list).
 
 ## Sizing search
 
