@@ -35,10 +35,11 @@ SPACING = {GATPOLY: 0.18, METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21
 # run and space in um. The script checks these itself (wide_space_faults): the kit's KLayout deck
 # measures them between a metal and its own wide part, which found none of the twelve such faults
 # of an earlier drawing of this core, in deep or flat mode.
-WIDE_RULES = [("M1.e", METAL1, 0.30, 1.0, 0.22), ("M1.f", METAL1, 10.0, 10.0, 0.60)] + [
-    (f"M{k + 1}.{rule}", METALS[k], width, run, space) for k in (1, 2, 3, 4)
-    for rule, width, run, space in (("e", 0.39, 1.0, 0.24), ("f", 10.0, 10.0, 0.60))]
-WIDE_SPACE = 0.24     # the Metal2 to Metal5 space beside a line wider than 0.39 um
+M1_WIDE, MN_WIDE = (0.30, 1.0, 0.22), (0.39, 1.0, 0.24)     # rule e: width, run, space
+VERY_WIDE = (10.0, 10.0, 0.60)                              # rule f, the same on each metal
+WIDE_RULES = [("M1.e", METAL1, *M1_WIDE), ("M1.f", METAL1, *VERY_WIDE)] + [
+    (f"M{k + 1}.{rule}", METALS[k], *figures) for k in (1, 2, 3, 4)
+    for rule, figures in (("e", MN_WIDE), ("f", VERY_WIDE))]
 
 CMIM_F_PER_UM2 = 1.5e-15
 
@@ -572,7 +573,7 @@ def build():
         # band nets are not the tank: their plates meet at the middle of the row for more Via2,
         # the wide-line space apart
         plates, counts = split_stacks(lay, sw, p_net, n_net, reach=y_cap - WF / 2 - 0.6,
-                                      plate_in=(sw.y1 - sw.y0) / 2 - WIDE_SPACE / 2)
+                                      plate_in=(sw.y1 - sw.y0) / 2 - MN_WIDE[2] / 2)
         box = sw.straps[gate]
         lay.rect(METAL2, *box, gate)
         lay.label(gate, METAL2, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, 0.12)
@@ -615,14 +616,15 @@ def build():
             vvar_cuts[VIA2] += lay.via(VIA2, cx - M2W / 2, ya, cx + M2W / 2, yb)
     # in strips no wider than 10 um, which need no slits and keep to the narrower lines' space:
     # each strip covers whole stripes and ends halfway to the next
+    over = 0.3            # a strip's reach past its outer stripes' centres
     pitch = vp.centres[1] - vp.centres[0]
-    most = math.floor((10.0 - 0.6) / pitch) + 1
+    most = math.floor((VERY_WIDE[0] - 2 * over) / pitch) + 1
     strips = math.ceil(len(vp.centres) / most)
     per = math.ceil(len(vp.centres) / strips)
     groups = [vp.centres[k:k + per] for k in range(0, len(vp.centres), per)]
     vvar_cuts[VIA3] = 0
     for group in groups:
-        xa, xb = group[0] - 0.3, group[-1] + 0.3
+        xa, xb = group[0] - over, group[-1] + over
         lay.rect(METAL3, xa, vvar_plate[1], xb, vvar_plate[3], "vvar")
         lay.rect(METAL4, xa, vvar_plate[1], xb, vvar_plate[3], "vvar")
         for var in (vp, vn):

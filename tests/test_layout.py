@@ -4,6 +4,7 @@ import importlib.util
 import math
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,8 +80,7 @@ def test_drawn_core_keeps_the_space_beside_wide_lines(core, drawn):
 
 
 def _two_plates(layer, width, height, gap, run=None):
-    """Two plates side by side on one layer, gap apart, the second one's height run."""
-    import gdstk
+    """Two plates of one width side by side on one layer, gap apart; the second is run high, where given."""
     cell = gdstk.Cell("t")
     cell.add(gdstk.rectangle((0, 0), (width, height), layer=layer[0], datatype=layer[1]))
     cell.add(gdstk.rectangle((width + gap, 0), (2 * width + gap, run or height), layer=layer[0], datatype=layer[1]))
@@ -101,7 +101,6 @@ def test_wide_space_rules_on_hand_drawn_plates(core):
     # Metal1 has its own figures: 0.22 um beside lines wider than 0.3 um
     assert core.wide_space_faults(_two_plates(core.METAL1, 0.5, 5.0, 0.2)) == [("M1.e", 0.6, 2.5, 0.2)]
     # the rule holds across the short side as well
-    import gdstk
     cell = gdstk.Cell("t")
     cell.add(gdstk.rectangle((0, 0), (5.0, 2.0), layer=30))
     cell.add(gdstk.rectangle((0, 2.2), (5.0, 4.2), layer=30))

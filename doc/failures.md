@@ -211,7 +211,11 @@ The cut arrays were centred from an off-grid origin and each cut snapped on its 
 
 ## Redrawn core: metal space beside wide lines
 
-The kit's rules e and f of Metal2 to Metal5 ask for 0.24 um beside a line wider than 0.39 um over a parallel run of more than 1 um, and 0.6 um beside a line wider than 10 um over more than 10 um. The band switches' Metal3 to Metal5 plates met at the middle of the row 0.21 um apart (7.8 and 5.25 um wide), which broke M3.e, M4.e and M5.e in two places each, and the varactor node's Metal3 and Metal4 strips stood 12 um wide and 0.28 um apart over 32.5 um, which broke M3.f and M4.f in three places each. The sign-off's DRC passed that layout: the kit's KLayout deck measures these rules between the metal and its own wide part, and reported none of them (the kit's `run_drc.py`, whole rule set, on that GDS: 0 for each). The band plates now stand 0.24 um apart, and the varactor strips are at most 9.4 um wide (five strips), so they need only the 0.24 um. The layout script checks these rules itself and fails on any fault. The band nets lost 0.5 to 0.7 fF and band_covers went from 2.56, 2.39 and 2.80% to 2.55, 2.37 and 2.79% at tt, slow and fast (`signoff sim signoff/vco_core.toml vco_band` on the trees before and after).
+The kit's rules e and f of Metal2 to Metal5 ask for 0.24 um beside a line wider than 0.39 um over a parallel run of more than 1 um, and 0.6 um beside a line wider than 10 um over more than 10 um. The band switches' Metal3 to Metal5 plates met at the middle of the row 0.21 um apart (7.8 and 5.25 um wide), which broke M3.e, M4.e and M5.e in two places each, and the varactor node's Metal3 and Metal4 strips stood 12 um wide and 0.28 um apart over 32.5 um, which broke M3.f and M4.f in three places each. The sign-off's DRC passed that layout: the kit's KLayout deck measures these rules between the metal and its own wide part, and reported none of them (the kit's `run_drc.py`, whole rule set, on that GDS: 0 for each). The band plates now stand 0.24 um apart, and the varactor strips are at most 9.4 um wide (five strips), so they need only the 0.24 um. The layout script checks these rules itself and fails on any fault. The band nets lost 0.5 to 0.7 fF and band_covers went from 2.56, 2.39 and 2.80% to 2.55, 2.37 and 2.79% at tt, slow and fast (`signoff sim signoff/vco_core.toml vco_band --corner tt,slow,fast` on the work trees at commit "README, pending and design review: the clean-clone CI at the shared control-node hold" and at commit "VCO core layout: metal space beside wide lines").
+
+## Supply bench at slow without a figure
+
+The supply bench prints push_pct only when the 40 ns before its square, from 130 to 170 ns, average within 0.01% of 2.6 GHz. With the band plates and varactor strips drawn to the wide-line space the loop at slow, from the bench's own start, locks at 147.9 ns where it locked at 147.4, and it was 0.0108% off in that window, so the run printed no figure (clean-clone `.ci/run` at commit "VCO core layout: metal space beside wide lines"). The cause is the long way in from that start (release_race), which leaves the window with almost no margin. Not mended yet: the row stays on the pending list with the reason.
 
 ## Lock at tt on the redrawn core
 
